@@ -4,7 +4,7 @@ CONFIG := signoff/hybrid_filter.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl channel test unit signoff bench runs clean
+.PHONY: all rtl layout extract channel test unit signoff bench runs crossings clean
 
 all: rtl
 
@@ -14,31 +14,60 @@ $(BUILD)/rtl/mode_sequencer.vvp: rtl/mode_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# Draw the SC biquad core; PYTHON_EXE must have the klayout module
+PYTHON_EXE ?= python3
+layout: $(BUILD)/gds/sc_biquad.gds $(BUILD)/gds/ota_folded_cascode.gds
+
+$(BUILD)/gds/sc_biquad.gds: layout/*.py
+	mkdir -p $(dir $@)
+	cd layout && $(PYTHON_EXE) sc_biquad.py ../$@
+
+$(BUILD)/gds/ota_folded_cascode.gds: layout/*.py design/ota_folded_cascode.sp
+	mkdir -p $(dir $@)
+	cd layout && $(PYTHON_EXE) ota.py ../$@
+
+# Extract the core and the OTA and merge their parallel fingers, which the benches simulate
+EXTRACTED := $(BUILD)/extracted/sc_biquad_merged.spice $(BUILD)/extracted/ota_folded_cascode_merged.spice
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/sc_biquad.spice: $(BUILD)/gds/sc_biquad.gds design/sc_biquad.sp design/ota_folded_cascode.sp design/sc_cmfb.sp
+	signoff extract signoff/sc_biquad.toml sc_biquad -D merged= --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
+
+$(BUILD)/extracted/ota_folded_cascode.spice: $(BUILD)/gds/ota_folded_cascode.gds design/ota_folded_cascode.sp
+	signoff extract $(CONFIG) ota_folded_cascode -D merged= -D merged_ota= --to $(BUILD)/extracted --out $(BUILD)/signoff/extract_ota
+
+$(BUILD)/extracted/%_merged.spice: $(BUILD)/extracted/%.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
 # Run the whole channel at one corner
-channel: rtl
+channel: rtl extract
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 # Run any one bench at one corner: make bench BENCH=doc CORNER=ss_cold
-bench: rtl
+bench: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: rtl
+signoff: rtl extract
 	signoff run $(CONFIG)
+	signoff run signoff/sc_biquad.toml
 
 test: unit signoff
 
 # Recorded runs of the design review, kept as short text under doc/runs
 RECORD := scripts/record_run.sh
+
+# DC and on-resistance runs take the schematic, since extraction adds only capacitance
+SCHEMATIC_VIEW := "schematic (transistors, estimated wire loads)"
 RUNS := doc/runs
-runs: $(RUNS)/switch_ron.txt $(RUNS)/headroom_frontend.txt $(RUNS)/headroom_ota.txt \
+runs: extract $(RUNS)/switch_ron.txt $(RUNS)/headroom_frontend.txt $(RUNS)/headroom_ota.txt \
 	$(RUNS)/ota1_mismatch.txt $(RUNS)/doc_mismatch.txt $(RUNS)/offset_tones.txt \
-	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/ota_loop_hold.txt
+	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt $(RUNS)/offset_preamble_source.txt
 
 $(RUNS)/switch_ron.txt: benches/switch_ron.sp design/sc_biquad.sp design/track_hold.sp
-	-$(RECORD) switch_ron switch_ron ss_cold --out $(BUILD)/runs/switch_ron
+	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) switch_ron switch_ron ss_cold --schematic --out $(BUILD)/runs/switch_ron
 
 # Whole-channel runs at tt: training tones through preamble, reset released early, CPU time
 $(RUNS)/offset_tones.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp
@@ -47,8 +76,14 @@ $(RUNS)/offset_tones.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp desi
 $(RUNS)/startup_early.txt: benches/startup.sp design/*.sp
 	-$(RECORD) startup_early startup tt --at rst_release=1e-7 --out $(BUILD)/runs/startup_early
 
-$(RUNS)/channel_cpu.txt: benches/channel.sp design/*.sp
+$(RUNS)/channel_cpu.txt: benches/channel.sp design/*.sp $(EXTRACTED)
 	-$(RECORD) channel_cpu channel tt --out $(BUILD)/runs/channel_cpu
+
+# The same run on Magic's netlists as written, every finger a transistor
+$(RUNS)/channel_flat.txt: benches/channel.sp design/*.sp $(EXTRACTED)
+	-VIEW="transistors; the SC biquad core and the lone OTA extracted from their layouts (capacitance only, each finger a transistor as Magic writes it), the other blocks schematic with estimated wire loads" \
+		$(RECORD) channel_flat channel tt -D merged=$(BUILD)/extracted/sc_biquad.spice \
+		-D merged_ota=$(BUILD)/extracted/ota_folded_cascode.spice --out $(BUILD)/runs/channel_flat
 
 # Headroom listings at ss_cold, with the table of the post step appended
 HEADROOM_TABLE = $(BUILD)/runs/$(1)/spec/$(1)/ss_cold/post.log
@@ -59,19 +94,24 @@ $(RUNS)/headroom_frontend.txt: benches/headroom_frontend.sp scripts/headroom_tab
 	-cat $(call HEADROOM_TABLE,headroom_frontend) >> $@
 
 $(RUNS)/headroom_ota.txt: benches/headroom_ota.sp scripts/headroom_table.py design/ota_folded_cascode.sp design/sc_cmfb.sp
-	-$(RECORD) headroom_ota headroom_ota ss_cold --out $(BUILD)/runs/headroom_ota
+	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) headroom_ota headroom_ota ss_cold --schematic --out $(BUILD)/runs/headroom_ota
 	-cat $(call HEADROOM_TABLE,headroom_ota) >> $@
 
-# OTA margins with the virtual grounds bare (0.3 pF), as in each OTA's non-integrating phase
-$(RUNS)/ota_loop_hold.txt: benches/ota_loop.sp design/ota_folded_cascode.sp design/sc_cmfb.sp
-	-$(RECORD) ota_loop_hold ota_loop tt,ss_cold,ff_hot --at cvirtual=0.3e-12 --at cload2=1.95e-12 --out $(BUILD)/runs/ota_loop_hold
+# Offset with preamble from the mode sequencer's RTL and from the PWL source that the yield samples use
+$(RUNS)/offset_preamble_source.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp
+	-$(RECORD) offset_preamble_source offset tt --at sequencer=0,1 --at input_offset=0.01 --samples 0 -j 2 --out $(BUILD)/runs/offset_preamble_source
 
 # Mismatch runs, 30 fixed seeds at tt and 1.62 V
 $(RUNS)/ota1_mismatch.txt: benches/ota1_offset.sp design/ota_folded_cascode.sp
-	-$(RECORD) ota1_mismatch ota1_offset tt --at vdd=1.62 --samples 30 -j 2 --out $(BUILD)/runs/ota1_mismatch
+	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) ota1_mismatch ota1_offset tt --at vdd=1.62 --samples 30 -j 2 --schematic --out $(BUILD)/runs/ota1_mismatch
 
 $(RUNS)/doc_mismatch.txt: benches/doc_offset.sp design/offset_canceller.sp design/bias.sp design/wire_loads_doc.sp
 	-$(RECORD) doc_mismatch doc_offset tt --at vdd=1.62 --samples 30 -j 2 --out $(BUILD)/runs/doc_mismatch
+
+# Short benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_lowrc_lv,ss_lowrc_hv,ff_highrc_lv,ff_highrc_hv
+crossings: rtl extract
+	-CONFIG=crossings.toml $(RECORD) crossings "doc opamp_loop ota_loop ota_settle switch_ron" $(CROSSINGS) -j 5 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

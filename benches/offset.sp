@@ -22,17 +22,25 @@ xclock clock_ideal 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 vdoc_en doc_en 0 {vdd}
 
-* Mode sequencer in Icarus, 96 cycles (1.2 us) of preamble after reset
+* Preamble for 96 cycles (1.2 us) after reset. With sequencer=1 the mode
+* sequencer's RTL runs in Icarus; otherwise a PWL source gives its waveform,
+* falling on the 97th rising clock edge after reset, at a third of the cost.
+* The sequencer's clock is held low when it is not used, so it adds no events.
+.param sequencer=0
+.param preamble_fall={100.2n + 96*12.5n + 0.3n}
+Bsequencer_clock sequencer_clock 0 V = {sequencer} * v(clk)
 vhigh high 0 {vdd}
 vlow low 0 0
-abridge [clk rst low low low low low low high high low low low low low] [dclk drst dstrobe h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0] to_digital
+abridge [sequencer_clock rst low low low low low low high high low low low low low] [dclk drst dstrobe h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 ainvert drst drst_n invert
 .model invert d_inverter rise_delay=10p fall_delay=10p
 asequencer [dclk drst_n dstrobe h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0] [dpreamble] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_sequencer.vvp"] delay=10p
-adriver [dpreamble] [preamble_logic] to_analog
+adriver [dpreamble] [preamble_sequencer] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+vpreamble preamble_pwl 0 pwl(0 {vdd} {preamble_fall} {vdd} {preamble_fall + 0.1n} 0)
+Bpreamble preamble_logic 0 V = {sequencer} * v(preamble_sequencer) + (1 - {sequencer}) * v(preamble_pwl)
 xpreamble preamble_logic 0 0 vdd_bench vdd_bench preamble sky130_fd_sc_hd__buf_2
 
 xdut inp inn outp outn clk iref rst preamble doc_en vdd 0 hybrid_filter
@@ -55,4 +63,5 @@ let offset_preamble_mv = 1000 * mean((v(outp) - v(outn)) * hold * early) / mean(
 let switch_step_mv = offset_mv - offset_preamble_mv
 let within_15mv = abs(offset_mv) le 15
 print offset_preamble_mv offset_mv switch_step_mv within_15mv
+rusage all
 .endc

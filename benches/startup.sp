@@ -7,6 +7,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vdd_bench vdd_bench 0 pwl(0 0 1u {vdd})
 iref vdd_bench iref 10u
 Brst rst 0 V = time < {rst_release} ? v(vdd_bench) : 0
+vrelease release 0 {rst_release}
 Bpreamble preamble 0 V = v(vdd_bench)
 Bdoc_en doc_en 0 V = v(vdd_bench)
 
@@ -23,7 +24,7 @@ cadcn outn 0 0.5p
 
 .control
 set num_threads=1
-save vdd xdut.xfront.xtt.ap xdut.xfront.xtt.an xdut.ttp xdut.ttn xdut.xsc.v1p xdut.xsc.v1n xdut.scp xdut.scn xdut.ibias_doc
+save vdd release xdut.vcm xdut.xfront.xtt.ap xdut.xfront.xtt.an xdut.ttp xdut.ttn xdut.xsc.v1p xdut.xsc.v1n xdut.scp xdut.scn xdut.ibias_doc
 tran 1n 3.5u
 
 * Write the supply, the four amplifier output common modes, then the canceller's bias node
@@ -32,4 +33,16 @@ let opamp_b = (v(xdut.ttp) + v(xdut.ttn)) / 2
 let ota_1 = (v(xdut.xsc.v1p) + v(xdut.xsc.v1n)) / 2
 let ota_2 = (v(xdut.scp) + v(xdut.scn)) / 2
 wrdata startup.dat v(vdd) opamp_a opamp_b ota_1 ota_2 v(xdut.ibias_doc)
+
+* Read vcm against vdd/2 from 1.1 us, once the supply is up, until reset is released
+let release_time = v(release)[0]
+if release_time gt 1.2e-6
+  let inside = (time gt 1.1e-6) * (time lt release_time - 10e-9)
+  let vcm_error = abs(v(xdut.vcm) - v(vdd) / 2) * inside
+  let vcm_reset_mv = 1000 * vecmax(vcm_error)
+  echo "vcm_reset_mv = $&vcm_reset_mv"
+else
+  echo "startup: reset released before the supply is up, vcm during reset not read"
+end
+rusage all
 .endc

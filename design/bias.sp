@@ -2,7 +2,7 @@
 
 * vcmi as a fraction of vdd, and the divider resistances
 * Both dividers draw 60 uA: the SC biquad's bottom-plate switches pump charge into vcmi every period,
-* and its reset switches load vcm
+* and its CMFB refresh capacitors into vcm
 .param bias_vcmi_fraction=0.68
 .param bias_vcm_divider=30k
 .param bias_vcmi_divider=30k
@@ -27,7 +27,7 @@ XMP4 ibias_ota2 pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as
 XMP5 ibias_doc pmirror vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ same as XMP0
 
 * divide vdd in half for vcm, decoupled equally to both rails so vcm follows vdd/2
-XRM1 vdd vcm vss sky130_fd_pr__res_high_po W=1.41 L={bias_half_len}  $ 15 kohm, 60 uA, stiff against the reset switches of the SC biquad
+XRM1 vdd vcm vss sky130_fd_pr__res_high_po W=1.41 L={bias_half_len}  $ 15 kohm, 60 uA, stiff against the CMFB refresh of the SC biquad
 XRM2 vcm vss vss sky130_fd_pr__res_high_po W=1.41 L={bias_half_len}  $ 15 kohm
 XCM1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32  $ 2 pF, with XCM2 4 pF on the divider's 7.5 kohm, 30 ns against switching kickback
 XCM2 vdd vcm sky130_fd_pr__cap_mim_m3_1 W=32 L=32  $ 2 pF, matches XCM1

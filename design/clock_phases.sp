@@ -21,6 +21,13 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 W=10.4 L=0.15 nf=4 ad=1.51 as=2.26 pd=11
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=20.8 L=0.15 nf=4 ad=3.02 as=4.52 pd=21.96 ps=32.94 $ 2x for equal edges
 .ends cp_inv_x16
 
+.subckt cp_nand2 a b y vdd vss
+XMNA y a mid vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ series pair, 2x
+XMNB mid b vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ series pair, 2x
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ unit pull-up
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ unit pull-up
+.ends cp_nand2
+
 .subckt cp_nor2 a b y vdd vss
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ unit pull-down
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ unit pull-down
@@ -37,10 +44,11 @@ Xd1 g2 d1 vdd vss cp_inv
 Xe1 d1 e1 vdd vss cp_inv_x4
 Xe2 e1 peb vdd vss cp_inv_x16
 
-* Delay the late phase so the early one opens 0.2 ns ahead of it
+* The late phase opens 0.2 ns after the early one, for bottom-plate sampling,
+* but closes one gate after it, so the settling window loses little at its start
 Xs1 d1 s1 vdd vss cp_inv_slow
 Xs2 s1 s2 vdd vss cp_inv_slow
-Xs3 s2 s3 vdd vss cp_inv
+Xs3 d1 s2 s3 vdd vss cp_nand2
 Xs4 s3 s4 vdd vss cp_inv_x4
 Xl1 s4 p vdd vss cp_inv_x16
 Xb1 s3 b1 vdd vss cp_inv_x4

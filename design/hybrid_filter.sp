@@ -1,9 +1,7 @@
 * Hybrid channel-select filter, top level
 .include towthomas_biquad.sp
-.include sc_biquad.sp
 .include wire_loads.sp
 .include wire_loads_towthomas.sp
-.include wire_loads_ota.sp
 .include wire_loads_doc.sp
 
 * Continuous-time front end with the offset canceller around the biquad

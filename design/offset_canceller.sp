@@ -70,8 +70,8 @@ XM4B loadn_1 pload loadn_2 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=
 XM4C loadn_2 pload vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ series element
 
 * integrate on MIM in preamble mode
-XCP1 intp vss sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3  $ 84 fF plus about 280 fF of device load, 0.65 MHz crossover
-XCP2 intn vss sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3  $ matches XCP1
+XCP1 intp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3  $ 20 fF plus about 280 fF of device load, 0.5 MHz corner at ff with high resistors and capacitors
+XCP2 intn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3  $ matches XCP1
 
 * convert the integrator voltage to the correction current
 XM7 outn intp degp vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 25 uA, 2/gm of 3.9 kohm beside 11 kohm of degeneration

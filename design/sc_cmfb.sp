@@ -3,12 +3,12 @@
 .subckt sc_cmfb outp outn cmfbp cmfbn vcm p1 p2 p1b p2b vdd vss
 
 * sensing capacitors
-XCCP outp cmfbp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF against 180 fF of sink gates on cmfbp
-XCCN outn cmfbp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF against 180 fF of sink gates on cmfbp
+XCCP outp cmfbp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=2 $ 100 fF against 180 fF of sink gates on cmfbp
+XCCN outn cmfbp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=2 $ 100 fF against 180 fF of sink gates on cmfbp
 
 * refresh capacitors
-XCSP refreshp1 refreshp2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 53 fF, a third of the error each period
-XCSN refreshn1 refreshn2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 53 fF, a third of the error each period
+XCSP refreshp1 refreshp2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF, a third of the error each period
+XCSN refreshn1 refreshn2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF, a third of the error each period
 
 * Charge to vcm and cmfbn on p1. Both nodes sit near 0.8 V, where nfet_01v8
 * hardly conducts at ss_cold, so these single switches are LVT.

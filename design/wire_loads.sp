@@ -23,23 +23,3 @@ Cp2b p2b vss 40f
 Cvcm vcm vss 30f
 Cvcmi vcmi vss 30f
 .ends hybrid_filter_wires
-
-* Bottom plates of the SC biquad's capacitors, about 3% of each, and its virtual grounds
-.subckt sc_biquad_wires g1a g1b g2a g2b c1lp c1ln c4lp c4ln c5lp c5ln c6lp c6ln v1p v1n outp outn vss
-Cg1a g1a vss 8f
-Cg1b g1b vss 8f
-Cg2a g2a vss 8f
-Cg2b g2b vss 8f
-Cc1lp c1lp vss 15f
-Cc1ln c1ln vss 15f
-Cc4lp c4lp vss 15f
-Cc4ln c4ln vss 15f
-Cc5lp c5lp vss 16f
-Cc5ln c5ln vss 16f
-Cc6lp c6lp vss 15f
-Cc6ln c6ln vss 15f
-Cv1p v1p vss 50f
-Cv1n v1n vss 50f
-Coutp outp vss 50f
-Coutn outn vss 50f
-.ends sc_biquad_wires

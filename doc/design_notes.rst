@@ -1,12 +1,13 @@
 Design notes
 ============
 
-Each failure below was met while the first transistor cut of the channel was built.
-It gives the cause and the fix, so you do not meet it again. Every figure is
-from a schematic simulation (transistors with estimated wire loads). Where a
-note names a bench, row or recorded run, the figure comes from it; the other
-figures come from scratch benches of the block that are not kept in the
-project.
+Each failure below was met while the channel was built and its SC biquad core
+drawn. It gives the cause and the fix, so you do not meet it again. Each
+figure says whether it comes from the schematic (transistors with estimated
+wire loads) or from the extracted core (capacitance only). Where a note names
+a bench, row or recorded run, the figure comes from it; the other figures come
+from scratch runs of the named bench with the change described, which are not
+kept in the project.
 
 Channel and switched-capacitor biquad
 -------------------------------------
@@ -120,19 +121,106 @@ Headroom of the bias and cascode devices
    high-resistor corner. The cascode-bias resistor went from 22 to 21.3 kohm
    and the PMOS folding-node resistor from 27 to 24 kohm.
 
-OTA margin outside the integrating phase (open)
-   The ota_loop bench reads each OTA at its integrating-phase feedback factor,
-   where the sampling capacitors load the virtual ground. In the other phase
-   those capacitors are switched away and only about 0.3 pF is left, so the
-   feedback factor approaches 0.9. With that and OTA 2's 1.95 pF of track
-   load (recorded run ota_loop_hold) the margin is 31 to 42 deg and the
-   boosters' 34 to 45 deg. The channel's response still matches the ideal
-   capacitor ratios within 0.1 dB, but the OTAs need more margin there; a
-   fixed capacitance on the virtual grounds or a lower booster bandwidth are
-   the candidates, both at some cost in settling.
+OTA loads taken in the wrong phase
+   The first ota_loop bench loaded each OTA with the next stage's capacitors
+   while it integrated, but those capacitors reach an OTA's output only in its
+   other phase. With the loads that the switches really give (OTA 1 holding on
+   p2 with a bare virtual ground and C5 on its output, OTA 2 holding on p1 with
+   C4, C6, the track-and-hold and the ADC on its output) OTA 1 had 27.0 deg
+   while holding at tt on the schematic. The bench now runs each OTA in both
+   phases with their own loads and CMFB phase, and each OTA has a fixed output
+   capacitor of whole 50 fF units: 28 units per side on OTA 1 and 8 on OTA 2.
+   On the schematic the margins are then 57.2 deg or more and the boosters'
+   45.9 deg or more at tt, ss_cold and ff_hot (rows ota_pm, ota_pm_hold,
+   ota_booster_pm, ota_booster_pm_hold).
+
+The bench's CMFB law hid the ss_cold margins
+   With 1.5 times the OTA bias the ota_loop bench stopped reading margins at
+   ss_cold, because its stand-in for the SC CMFB (cmfbp following the output
+   common mode with a gain of 1) left the outputs 91 mV from vcm. The SC CMFB
+   integrates that error to zero, so the stand-in now has a gain of 20 and the
+   outputs sit within 5 mV of vcm at every corner.
+
+Settling slower than the loop crossover predicts
+   The first settling runs at ss_cold gave 0.73% for OTA 1 on p1 and 1.83% for
+   OTA 2 on p2 in a 4.8 ns window on the schematic. Each charge transfer runs
+   through a transmission gate (900 ohm at ss_cold, recorded run switch_ron)
+   and a PMOS on the virtual ground (656 ohm), about 0.7 ns with 0.45 pF.
+   Doubling both switches took OTA 1 to 0.07% and OTA 2 to 0.85%, and tripling
+   them changed nothing more. The late phase now closes one gate after the
+   early one instead of three slow gates after it, which adds 0.2 ns to each
+   window. More OTA current was tried and dropped: 1.5 times the bias met
+   0.1% at ss_cold but took the boosters to 34 deg at ss_cold and the power to
+   14 mW, and 1.25 times still left the boosters at 42 deg. On the extracted
+   core with its larger output capacitors the error is 0.42% at tt, 2.1% at
+   ss_cold and 0.15% at ff_hot (bench ota_settle), so settling stays open
+   (row ota_settling): the OTAs need more bandwidth at the same margin.
+
+The drawn OTA's folding nodes
+   Extracted, each PMOS folding node of the first drawn OTA carried 142 fF of
+   wiring on top of about 300 fF of devices, so the non-dominant pole fell and
+   the OTA's margin at tt dropped from 64 to 48 deg integrating and from 62 to
+   45 deg holding (bench ota_loop on the OTA's extracted netlist). Most of it
+   sat inside the finger rows, where every drain strip ran full length on met1
+   beside the source strips, and in channel tracks across the cell. The drain
+   strips of the folding sources, the pair and the sinks now carry current on
+   li1 and keep met1 only under their own track, the fold tracks across the
+   channels are gone, and the boosters' sense spines land directly on the fold
+   rows. The folding nodes fell to 78 fF and the margins came back to 57.1 and
+   54.9 deg. Output capacitors of 32 units on OTA 1 and 10 on OTA 2, up from
+   28 and 8, then give 56.1 deg or more at tt, ss_cold and ff_hot on the
+   extracted OTA, at a cost in settling. Note that the li1 drain strips of the
+   pair carry 40 to 60 uA each, which the kit's current-density rules must be
+   checked against.
+
+Capacitor ratios on whole units
+   Rounding every capacitor to 50 fF units (C6 from 0.32 to 10/30 of CB and C2
+   from 0.14 to 4/30) moved the channel's cutoff at tt from 4.456 to 4.401 MHz
+   and its rejection at 11 MHz from 46.3 to 37.6 dB on the schematic, because
+   the zero pair depends on C1 C5 / (CA C2). CA of 32 units and C6 of 9 units
+   put the zero pair back: 4.466 MHz and 44.4 dB (channel bench at tt, with
+   the estimated wire loads still in place).
+
+vcm pulled to 1.0 V in reset
+   The reset switches tied the OTA outputs to vcm while the OTAs ran on their
+   nominal sink currents, so vcm carried the difference and sat 100 mV high.
+   They now tie each OTA's outputs to its own CMFB control node, which makes
+   the steered sinks diode-connected and sets the common mode from inside the
+   OTA. During reset vcm is now 0.07 mV from vdd/2 at tt (row vcm_reset).
+
+Drawn core
+----------
+
+Block labels joined nets in the assembly
+   Each block carries its own port labels (outp on the CMFB is v1p in the
+   core, inp on OTA 1 is g1b). Flattened for extraction, these would name or
+   join the wrong nets, so the assembly removes every label below the top
+   cell and labels only the core's ports.
+
+OTA supply reached only at its rails
+   The first assembly dropped its vdd lanes onto the OTA's supply spines at
+   the cell's bottom edge, where the spines do not reach, so LVS found each
+   OTA's vdd as a floating well. The lanes now run up to the OTA's rails,
+   where the spines meet them.
+
+Extracted transients seven times slower
+   Magic writes every finger as its own transistor, 1,128 of them in the core
+   against 195 merged, and a transient of the extracted core took 15.5 CPU
+   minutes for one channel run at tt against 4 minutes with the fingers
+   merged. The merged netlist gave the same cutoff within 0.03% and the same
+   rejection within 0.13 dB (recorded runs channel_flat and channel_cpu), so
+   every bench simulates the merged one (scripts/merge_fingers.py).
 
 Offset canceller and bias
 -------------------------
+
+Preamble corner at the crossings
+   With ff transistors and high resistors and capacitors the preamble corner
+   was 0.483 MHz at 1.98 V and 0.465 MHz at 1.62 V, under the 0.5 MHz limit.
+   About 280 fF of the preamble integrating capacitance is device load and
+   84 fF was MIM, so the MIM went to 20 fF. The corner is now 0.529 MHz or more
+   at every corner and crossing, with 0.78 dB of peaking at the most (bench
+   doc, recorded run crossings).
 
 BSIM4 bins
    Some long devices fell outside or at the edge of the model bins and
@@ -188,7 +276,9 @@ Start-up read the switching glitches
 
 ngspice control language
    In .control, ``>`` redirects output to a file, so a comparison wrote a
-   file named 0.8; use ``gt``. ``meas`` does not work on a .noise analysis,
+   file named 0.8; use ``gt``. An ``.if`` block in the offset deck broke the
+   parameters of the kit's MIM model (undefined parameter crdlm5), so the deck
+   selects the preamble source with a behavioural source instead. ``meas`` does not work on a .noise analysis,
    so the noise bench runs .noise at the single frequency of 1 MHz.
 
 Benches ran ngspice on two threads
@@ -198,6 +288,13 @@ Benches ran ngspice on two threads
    scratch run of 22 December 2026). Each deck now sets one thread, as the
    other benches did. Under ``signoff`` the runs of that day's CI already
    held one core each.
+
+A script edited while it ran
+   bash reads a script as it goes, so an edit to ``scripts/record_run.sh``
+   while ``make runs`` and ``make crossings`` were running shifted the lines
+   under the running copies, which then failed with a syntax error after
+   their simulations had finished. Let the recorded runs finish before you
+   edit the script, or run them again.
 
 CPU time on a slower machine
    On the machine of 22 December 2026 one channel transient at tt took

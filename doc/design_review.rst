@@ -5,10 +5,13 @@ The plan was reviewed before any circuit was designed, and a second set of
 cases was raised against the plan and the specification later. Every case
 that holds for this design is listed below with its severity, what was done
 about it, and the bench row, test or recorded run that covers it. Rows are
-rows of the sign-off configuration (``signoff/hybrid_filter.toml``); recorded
-runs are ``make runs`` targets whose output is kept under ``doc/runs``. Every
-figure in the tables comes from the row or recorded run named beside it,
-simulated on the schematic.
+rows of the sign-off configurations (``signoff/hybrid_filter.toml`` and
+``signoff/sc_biquad.toml``); recorded runs are ``make runs`` and ``make
+crossings`` targets whose output is kept under ``doc/runs``. Every figure in
+the tables comes from the row or recorded run named beside it. The figures of
+the first three tables were simulated on the schematic when those cases were
+closed; the last table says for each figure whether it comes from the
+schematic or from the extracted core.
 
 Cases from the review of the plan
 ---------------------------------
@@ -114,8 +117,9 @@ Cases found while building
        the feedback factor nears 0.9, and the margin falls to 31 to 42 deg
        (boosters 34 to 45 deg).
      - Serious
-     - Not fixed yet; open item in signoff/pending.
-     - Recorded run ota_loop_hold
+     - Closed with the next table's first case: both phases are rows, with
+       fixed output capacitors on both OTAs.
+     - Rows ota_pm_hold and ota_booster_pm_hold
    * - The SC network's reset to vcm pumped vcm to 1.5 V and saturated the
        OTAs.
      - Serious
@@ -170,3 +174,79 @@ Cases from the second review
      - Two-flop synchronizer and rising-edge detector; a strobe must be high
        for two clock periods, and a new strobe restarts the count.
      - The sequencer's own bench (not built yet; open item)
+
+Cases from the review of the first landing
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The ota_loop bench loads each OTA in the wrong phase. On the real
+       loads OTA 1 has 35.8 to 46.2 deg integrating and 31.3 to 41.7 deg
+       holding, its boosters down to 33.7 deg.
+     - Serious
+     - The bench loads each OTA per phase as the switches do, with its SC
+       CMFB frozen in that phase. Output capacitors of 32 units (1.6 pF) per
+       side on OTA 1 and 10 units (0.5 pF) on OTA 2 give 56.1 deg or more in
+       both phases at tt, ss_cold and ff_hot on the extracted OTA, after its
+       folding nodes' wiring was cut from 142 to 78 fF. The boosters are read
+       on the schematic OTA (46.0 deg or more), because the extracted OTA is
+       flat and its booster loops cannot be broken.
+     - Rows ota_pm, ota_pm_hold, ota_booster_pm and ota_booster_pm_hold at
+       every corner; open item booster_extracted in signoff/pending
+   * - The settling window is 4.7 to 4.8 ns at ss_cold, and OTA 2 must also
+       settle on p1.
+     - Serious
+     - A bench holds each phase in turn for three periods and reads each
+       OTA's error at the end of the window that the clock generator gives at
+       that corner. The switches are twice as wide and the late phase now
+       closes one gate after the early one (windows 5.08 and 4.96 ns at
+       ss_cold on the schematic). The schematic meets 0.1% at tt (0.062%) and
+       ff_hot (0.007%) and misses it at ss_cold (0.70%, OTA 2 on p2). More OTA
+       current met it but broke the booster margins and the power, so it was
+       dropped. On the extracted core the error is 0.42% at tt, 2.1% at
+       ss_cold and 0.15% at ff_hot.
+     - Row ota_settling; open item in signoff/pending
+   * - CI takes 62 to 74 minutes on 8 cores and would pass 120 minutes on 2.
+     - Serious
+     - The 30 offset_yield samples take preamble from a PWL source through
+       the kit buffer with the mode sequencer's timing, and the offset_acquired
+       runs keep the sequencer's RTL in Icarus at every corner. The two agree
+       within 0.012 mV at tt. The extracted core's fingers are merged into
+       multi-finger devices, which cuts an extracted channel run from 15.5 to
+       4 CPU minutes. No simulator tolerance is loosened.
+     - Recorded runs offset_preamble_source, channel_cpu and channel_flat;
+       CI time in the README
+   * - vcm moves to 1.0 V during reset.
+     - Minor
+     - The reset ties each OTA's outputs to its own CMFB control node instead
+       of to vcm, so no reference is loaded.
+     - Row vcm_reset (0.07 mV at tt on the schematic)
+   * - The crossings miss rows: the DOC preamble corner is 0.483 MHz at ff,
+       high resistors and capacitors, 1.98 V and 70 C, and the OTA margins are
+       54.8 deg (boosters 42.9 deg) at ss, low resistors and capacitors,
+       1.62 V and 0 C.
+     - Serious
+     - The DOC's preamble MIM went from 84 to 20 fF, which gives 0.529 MHz or
+       more at every corner and crossing. The OTA case stays open: on the
+       extracted OTA the margins are 52.0 deg integrating and 48.9 deg
+       holding, the boosters 43.8 and 42.5 deg, with ss transistors and low
+       resistors and capacitors at 1.62 V and 0 C.
+     - Recorded run crossings; open items in signoff/pending
+   * - The core's capacitor ratios move when they are rounded to one 50 fF
+       unit.
+     - Serious
+     - CA of 32 units and C6 of 9 units re-centre the zero pair: 4.466 MHz
+       and 44.4 dB at tt on the schematic with estimated wire loads.
+     - Rows cutoff and rejection_11mhz; row sc_rejection_11mhz on the drawn
+       core
+   * - A capacitor unit left off in the drawn array would pass unseen.
+     - Serious
+     - LVS compares every capacitor's unit count with the schematic, and a
+       planted fault leaves one unit of C2 off each side.
+     - LVS of signoff/sc_biquad.toml; fault c2_unit

@@ -57,7 +57,7 @@ def interpolated_crossing(frequencies, gains_db, level_db):
     raise RecordError(f"the response never falls {-level_db:.1f} dB below the 1 MHz gain between the tones")
 
 
-def measure(time, clock, source, output, start, length, reference=1e6, stop=11e6):
+def measure(time, clock, source, output, start, length, reference=1e6, stop=11e6, cutoff=True):
     period, source_held = held_samples(time, clock, source, start, length)
     _, output_held = held_samples(time, clock, output, start, length)
     bin_width = 1 / (len(source_held) * period)
@@ -72,11 +72,12 @@ def measure(time, clock, source, output, start, length, reference=1e6, stop=11e6
         if abs(frequencies[near] - wanted) > bin_width / 2:
             raise RecordError(f"no input tone at {wanted / 1e6:g} MHz; tones at {', '.join(f'{f / 1e6:g}' for f in frequencies)} MHz")
         found[name] = gains_db[near]
-    above = frequencies >= reference
-    cutoff = interpolated_crossing(frequencies[above], gains_db[above], found["reference"] - 3.0103)
-    return {
-        "gain_db": found["reference"],
-        "cutoff_mhz": cutoff / 1e6,
+    result = {"gain_db": found["reference"]}
+    if cutoff:
+        above = frequencies >= reference
+        crossing = interpolated_crossing(frequencies[above], gains_db[above], found["reference"] - 3.0103)
+        result["cutoff_mhz"] = crossing / 1e6
+    return result | {
         "rejection_11mhz_db": found["reference"] - found["stop"],
         "tones": list(zip(frequencies / 1e6, gains_db)),
     }
@@ -87,16 +88,18 @@ def main():
     parser.add_argument("record", help="wrdata file of clk, source and output")
     parser.add_argument("--start", type=float, default=1.2e-6, help="start of the analysis window (s)")
     parser.add_argument("--length", type=float, default=2e-6, help="length of the analysis window (s)")
+    parser.add_argument("--no-cutoff", action="store_true", help="two tones only: gain and rejection, no cutoff")
     args = parser.parse_args()
     print(f"channel_measure: reading {args.record}", file=sys.stderr)
     try:
-        result = measure(*read_record(args.record), args.start, args.length)
+        result = measure(*read_record(args.record), args.start, args.length, cutoff=not args.no_cutoff)
     except RecordError as error:
         print(f"channel_measure: error: {error}", file=sys.stderr)
         return 1
     for frequency, gain in result["tones"]:
         print(f"channel_measure: tone {frequency:6.2f} MHz gain {gain:7.2f} dB", file=sys.stderr)
-    for name in ("gain_db", "cutoff_mhz", "rejection_11mhz_db"):
+    names = ("gain_db", "rejection_11mhz_db") if args.no_cutoff else ("gain_db", "cutoff_mhz", "rejection_11mhz_db")
+    for name in names:
         if not math.isfinite(result[name]):
             print(f"channel_measure: error: {name} is not finite", file=sys.stderr)
             return 1

@@ -109,6 +109,18 @@ class Records(unittest.TestCase):
         names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
         self.assertEqual(names, ["gain_db", "cutoff_mhz", "rejection_11mhz_db"])
 
+    def test_two_tones_without_cutoff(self):
+        print("test: --no-cutoff prints gain and rejection of a known response", file=sys.stderr)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sc_tones.dat")
+            write_record(path, *synthetic(lambda f: first_order(f, 4.5e6, gain=1.0)))
+            done = subprocess.run([sys.executable, SCRIPT, path, "--no-cutoff"], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+        self.assertEqual(sorted(found), ["gain_db", "rejection_11mhz_db"])
+        expected = 20 * np.log10(abs(first_order(1e6, 4.5e6)) / abs(first_order(11e6, 4.5e6)))
+        self.assertAlmostEqual(found["rejection_11mhz_db"], expected, delta=0.3)
+
     def test_missing_record_fails(self):
         print("test: a missing record", file=sys.stderr)
         done = self.run_script(path="/nonexistent/channel.dat")

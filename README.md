@@ -98,8 +98,13 @@ Two commands do everything from a fresh clone:
 | `make test` | Runs the measurement scripts' tests, then `signoff run` on each configuration in `signoff/`. |
 
 Other targets: `make bench BENCH=doc CORNER=ss_cold` runs one bench at one
-corner, and `make runs` repeats the recorded runs of the design review into
-`doc/runs`. `.ci/run` installs what is missing, runs `make test`, prints the
+corner, `make layout` draws the SC biquad core and the OTA into `build/gds`,
+`make extract` extracts them and merges their parallel fingers into
+`build/extracted`, `make runs` repeats the recorded runs of the design review
+into `doc/runs`, and `make crossings` runs the short benches at the crossings
+of the specification's ranges into `doc/runs/crossings.txt`. The crossings
+are corners of their own configuration, `crossings.toml`, which CI does not
+run. `.ci/run` installs what is missing, runs `make test`, prints the
 open items and ends with a count of passed and failed steps.
 
 ## Blocks
@@ -116,7 +121,7 @@ last on each.
 | offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
-| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs, their CMFB, switches, capacitors and reset switches |
+| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 28 and 8 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
 | track_hold | inp inn outp outn trk trkb | LVT transmission gates, half-size dummies, 0.5 pF hold capacitors |
 | clock_phases | clk rst p1 p2 p1b p2b p1eb p2eb | non-overlapping two-phase generator; p1eb, p2eb are the early phases, active low |
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |
@@ -125,10 +130,50 @@ last on each.
 Each bias output sources 10 uA into the consumer's diode-connected NFET. The
 input common mode is vdd/2 within 0.1 V, driven through 100 ohm per side, and
 the output drives 0.5 pF per side. While rst is high the phases hold p1 high,
-the SC integrators, CMFB capacitors and the DOC's integrating capacitance are
-reset, and the mode sequencer holds preamble high. gain_strobe is synchronized
+the SC integrators' virtual grounds are tied to vcmi and each OTA's outputs to
+its own CMFB control node, the DOC's integrating capacitance is reset, and the mode sequencer holds preamble high. gain_strobe is synchronized
 by two flops; it must be high for at least two clock periods, and a new strobe
 restarts the count.
+
+## Layout
+
+The SC biquad core (cell sc_biquad: both OTAs with their boosters and bias
+branches, both SC CMFBs, the five switch networks, the reset switches and
+every capacitor) is drawn by the klayout.db scripts under `layout/`, with
+devices built from the kit's layers. `layout/sc_biquad.py` places the blocks
+and routes them with straight hand-placed wires, and `make layout` writes
+`build/gds/sc_biquad.gds`.
+
+| Script | Draws |
+|---|---|
+| `layout/devices.py` | MOSFET rows with fingers, taps, via stacks, res_high_po |
+| `layout/ota.py` | ota_folded_cascode: common-centroid input pair with dummies, interdigitated folding sources and sinks, four boosters, bias branches |
+| `layout/switches.py` | sc_switches_a, sc_switches_b, sc_reset and sc_cmfb |
+| `layout/capacitors.py` | the 50 fF MIM unit and the arrays sc_caps1 and sc_caps2, each pair common-centroid about its half with a ring of dummy units |
+| `layout/sc_biquad.py` | the core |
+
+The blocks sit in one row with their top edges on a routing channel: OTA 1,
+the switch networks S1 and S4, CMFB 1, the reset switches, CMFB 2, the switch
+networks S5 and S6 and OTA 2. The two capacitor arrays sit above the channel
+with their pins facing down, and the clock phases, supplies and bias run in a
+bus under the row. Every block is mirror-symmetric about its own axis, with
+its p side on the left, but the core as a whole is one row and not
+mirror-symmetric about one axis. Every port is a metal label in the top
+cell. The core measures 390.2 by 222.8 um (0.087 mm2).
+
+![Layout of the SC biquad core](doc/sc_biquad_layout.png)
+
+`scripts/layout_png.py` draws the picture above from `build/gds/sc_biquad.gds`.
+`signoff/sc_biquad.toml` judges the core alone: DRC in KLayout and Magic, LVS
+against `design/sc_biquad.sp`, and the row sc_rejection_11mhz from the bench
+sc_tones on the extracted netlist. Its fault `tests/faults/c2_unit.patch`
+leaves a unit of C2 off each side of the array, which LVS must catch.
+
+The channel's configuration gives sc_biquad and ota_folded_cascode their
+layouts, so every bench that holds them simulates their extracted netlists
+(capacitance only). Magic writes each finger as its own transistor, so
+`scripts/merge_fingers.py` merges parallel fingers into multi-finger devices
+first; the merged netlist is the one simulated.
 
 ## Documents
 
