@@ -205,11 +205,11 @@ OTA supply reached only at its rails
 
 Extracted transients seven times slower
    Magic writes every finger as its own transistor, 1,128 of them in the core
-   against 195 merged, and a transient of the extracted core took 15.5 CPU
-   minutes for one channel run at tt against 4 minutes with the fingers
-   merged. The merged netlist gave the same cutoff within 0.03% and the same
-   rejection within 0.13 dB (recorded runs channel_flat and channel_cpu), so
-   every bench simulates the merged one (scripts/merge_fingers.py).
+   against 195 merged, and one channel run at tt on the extracted core took
+   1,094 CPU-s against 233 s with the fingers merged. The merged netlist gave
+   the same cutoff within 0.06% and the same rejection within 0.01 dB
+   (recorded runs channel_flat and channel_cpu), so every bench simulates the
+   merged one (scripts/merge_fingers.py).
 
 Offset canceller and bias
 -------------------------
@@ -288,6 +288,13 @@ Benches ran ngspice on two threads
    scratch run of 22 December 2026). Each deck now sets one thread, as the
    other benches did. Under ``signoff`` the runs of that day's CI already
    held one core each.
+
+The sequencer's events cost nothing over a whole record
+   The offset runs were said to take twice the time points with the mode
+   sequencer in d_cosim, from a 0.15 us window. Over the whole 1.85 us offset
+   record at tt the PWL source and the RTL took 46,565 and 46,612 time points
+   and 273 and 274 CPU-s (recorded run offset_preamble_source): the 80 MHz
+   clock's own edges set the step, not the sequencer's events.
 
 A script edited while it ran
    bash reads a script as it goes, so an edit to ``scripts/record_run.sh``

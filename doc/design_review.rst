@@ -217,9 +217,11 @@ Cases from the review of the first landing
      - The 30 offset_yield samples take preamble from a PWL source through
        the kit buffer with the mode sequencer's timing, and the offset_acquired
        runs keep the sequencer's RTL in Icarus at every corner. The two agree
-       within 0.012 mV at tt. The extracted core's fingers are merged into
-       multi-finger devices, which cuts an extracted channel run from 15.5 to
-       4 CPU minutes. No simulator tolerance is loosened.
+       within 0.012 mV at tt, but over the whole 1.85 us record they also took
+       the same time points (46,565 against 46,612) and CPU time (273 against
+       274 s), so this saves nothing here. The extracted core's fingers are
+       merged into multi-finger devices, which cuts an extracted channel run
+       from 1,094 to 233 CPU-s. No simulator tolerance is loosened.
      - Recorded runs offset_preamble_source, channel_cpu and channel_flat;
        CI time in the README
    * - vcm moves to 1.0 V during reset.

@@ -24,61 +24,76 @@ and a narrow one in normal mode.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/hybrid_filter.toml`
-(the run that `make test` makes) on the schematic: transistors with junction
-areas and estimated wire loads, no layout. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff,
-1.98 V, 70 C, low resistors and capacitors).
+Every figure below comes from the CI run of 23 December 2026 on commit
+b5e81ad (`signoff run signoff/hybrid_filter.toml` and `signoff run
+signoff/sc_biquad.toml`, as `make test` makes them). The view is transistors
+throughout. The SC biquad core is simulated from its extracted layout
+(capacitance only, parallel fingers merged) in every bench that holds it
+(channel, offset, startup, ota_settle, sc_tones), and the lone OTA from its own
+extracted layout in ota_loop; the run logs show the 1,478 wiring capacitors
+and 452 MIM units of the core in each of those decks. Every other block is
+schematic with estimated wire loads. The booster margins are read on the
+OTA's schematic, because the extracted OTA is flat and its booster loops
+cannot be broken. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
+high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors
+and capacitors). Signoff marks every channel row "on the schematic" because
+the other blocks have no layout.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Cutoff (-3 dB below the 1 MHz gain) | 3.96 to 5.04 MHz | 4.456 MHz | 4.323 MHz | 4.542 MHz | channel |
-| Rejection at 11 MHz | 32 dB or more | 46.3 dB | 55.0 dB | 43.0 dB | channel |
-| Gain at 1 MHz | 11.5 to 12.5 dB at tt, 11 to 13 dB | 12.02 dB | 11.99 dB | 12.13 dB | channel |
-| Power | 14 mW at tt | 10.87 mW | | | channel |
-| Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 30 of 30 (sigma 5.2 mV) | | | offset |
-| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -1.2 mV | -0.1 mV | -5.0 mV | offset |
-| DOC corner, normal mode | 20 kHz or less | 11.4 kHz | 10.9 kHz | 11.9 kHz | doc |
-| DOC corner, preamble mode | 0.5 MHz or more | 0.550 MHz | 0.518 MHz | 0.564 MHz | doc |
-| DOC peaking | 1 dB or less | 0.61 dB | 0.63 dB | 0.58 dB | doc |
-| DOC loop margin, sign checked | 45 deg or more | 75.9 deg | 79.0 deg | 73.5 deg | doc |
-| Op-amp differential margin in place | 55 deg or more | 63.1 deg | 63.0 deg | 57.8 deg | opamp_loop |
-| Op-amp CMFB margin | 45 deg or more | 65.3 deg | 73.8 deg | 58.0 deg | opamp_loop |
-| OTA margin, integrating phase | 55 deg or more | 62.5 deg | 60.4 deg | 60.7 deg | ota_loop |
-| Booster margin | 45 deg or more | 48.9 deg | 46.9 deg | 45.9 deg | ota_loop |
-| Start-up, 90% supply to common modes settled | 2 us or less | 0.54 us | 0.76 us | 0.65 us | startup |
-| Input-referred noise at 1 MHz, .noise estimate of the continuous-time part | 20 nV/rtHz (stretch) | 23.7 | 24.0 | 23.8 | noise |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | View of the core |
+|---|---|---|---|---|---|---|
+| Cutoff (-3 dB below the 1 MHz gain) | 3.96 to 5.04 MHz | 4.421 MHz | 4.260 MHz | 4.509 MHz | channel | extracted |
+| Rejection at 11 MHz | 32 dB or more | 46.1 dB | 48.9 dB | 42.8 dB | channel | extracted |
+| SC biquad alone, 1 MHz over 11 MHz | 32 dB or more | 41.8 dB | 43.7 dB | 41.5 dB | sc_tones | extracted |
+| Gain at 1 MHz | 11.5 to 12.5 dB at tt, 11 to 13 dB | 12.05 dB | 12.02 dB | 12.14 dB | channel | extracted |
+| Power | 14 mW at tt | 11.40 mW | | | channel | extracted |
+| Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 29 of 30 (sigma 5.8 mV) | | | offset | extracted |
+| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.73 mV | 0.04 mV | -1.91 mV | offset | extracted |
+| DOC corner, normal mode | 20 kHz or less | 11.5 kHz | 11.0 kHz | 11.9 kHz | doc | none |
+| DOC corner, preamble mode | 0.5 MHz or more | 0.614 MHz | 0.593 MHz | 0.617 MHz | doc | none |
+| DOC peaking | 1 dB or less | 0.71 dB | 0.75 dB | 0.66 dB | doc | none |
+| DOC loop margin, sign checked | 45 deg or more | 72.1 deg | 75.0 deg | 70.4 deg | doc | none |
+| Op-amp differential margin in place | 55 deg or more | 63.1 deg | 63.0 deg | 57.8 deg | opamp_loop | none |
+| Op-amp CMFB margin | 45 deg or more | 65.3 deg | 73.8 deg | 58.0 deg | opamp_loop | none |
+| OTA margin, integrating phase | 55 deg or more | 60.3 deg | 59.3 deg | 59.3 deg | ota_loop | extracted OTA |
+| OTA margin, other phase | 55 deg or more | 58.7 deg | 60.9 deg | 56.1 deg | ota_loop | extracted OTA |
+| Booster margin, integrating phase | 45 deg or more | 48.7 deg | 46.5 deg | 46.1 deg | ota_loop | schematic OTA |
+| Booster margin, other phase | 45 deg or more | 48.5 deg | 46.6 deg | 46.1 deg | ota_loop | schematic OTA |
+| OTA settling error in the clock generator's window | 0.1% or less | 0.42% | 2.11% | 0.15% | ota_settle | extracted (missed, open) |
+| Start-up, 90% supply to common modes settled | 2 us or less | 0.52 us | 0.17 us | 0.52 us | startup | extracted |
+| vcm from vdd/2 while reset is held | 10 mV or less | 0.06 mV | 1.34 mV | 0.05 mV | startup | extracted |
+| Input-referred noise at 1 MHz, .noise estimate of the continuous-time part | 20 nV/rtHz (stretch) | 23.7 | 24.0 | 23.8 | noise | none |
 
-The group delay and the model's cutoff error wait for the real-number model,
-and the sequencer rows wait for its own bench and flow. These rows, the drawn
-core and the remaining open figures stand in `signoff/pending`.
+The drawn core passes DRC in KLayout and Magic and LVS, and its fault
+c2_unit is caught. The group delay and the model's cutoff error wait for the
+real-number model, and the sequencer rows wait for its own bench and flow.
+These rows, OTA settling and the remaining open figures stand in
+`signoff/pending`. The crossings of the specification's ranges are in
+`doc/runs/crossings.txt`.
 
 ### CPU time
 
-CPU time of one run of each bench at tt (`signoff sim ... --corner tt`,
-ngspice and signoff together, measured with the shell's `time`). Every bench
-runs ngspice on one thread. The first column was measured on the machine of
-the first sign-off run. The second holds only the channel, run alone on the
-otherwise idle machine of 22 December 2026; the other benches were not timed
-there.
+CPU time and time points of one run of each long bench at tt, from the CI run
+above, which ran eight simulations at once on the 8 cores of the machine of
+23 December 2026 (ngspice's own count, one thread a run). The channel figures
+are the recorded runs, each run alone beside other work.
 
-| Bench | Runs in `signoff run` | CPU time, first machine | CPU time, 22 December 2026 |
+| Bench | Runs in `signoff run` | CPU time | Time points |
 |---|---|---|---|
-| channel (3.2 us transient) | 3 | 216 s (recorded run `doc/runs/channel_cpu.txt`) | 451 s |
-| offset (1.85 us transient, at 1.62 V) | 30 samples and 3 corners | 253 s | |
-| startup (3.5 us transient) | 3 | 157 s | |
-| doc | 3 | 4 s | |
-| ota_loop | 3 | 3 s | |
-| opamp_loop | 3 | 2 s | |
-| noise | 3 | 2 s | |
+| channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`) | |
+| channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`) | |
+| offset, yield sample (1.85 us, PWL preamble) | 30 samples at 1.62 V | 359 s | 46,225 |
+| offset with the sequencer's RTL (1.85 us) | 3 | 258 s | 46,612 |
+| startup (3.5 us) | 3 | 163 s | 28,747 |
+| ota_settle (two 0.55 us transients) | 3 | 185 s | 30,400 to 32,397 each |
+| sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 68 s | 14,139 to 16,167 |
+| doc, ota_loop, opamp_loop, noise | 3 each | under 10 s each | |
 
-On the first machine `.ci/run` finished in about 23 minutes (spec check
-1317 s of wall time). On the machine of 22 December 2026, whose cores ran the
-same runs about twice as slowly alone and about 3.5 times as slowly with eight
-runs at once, `.ci/run` took 74 minutes (spec check 4407 s) with the same
-results. The plan's budget, at most 4 CPU-minutes for one channel transient
-and CI under 30 minutes on 8 cores, is met on the first machine and missed on
-the second; it stands as an open item in `signoff/pending`.
+`.ci/run` took 30 minutes 15 seconds of wall time and 197 CPU-minutes on
+8 cores (the signoff spec check 1708 s), against the plan's 30 minutes. On a
+2-core machine the same work would take about 100 minutes, inside the
+120-minute limit but with little room. No simulator tolerance is loosened
+from ngspice's defaults. The 30 offset samples are the largest part; the PWL
+preamble did not shorten them (recorded run offset_preamble_source).
 
 ## Running it
 
@@ -159,7 +174,7 @@ with their pins facing down, and the clock phases, supplies and bias run in a
 bus under the row. Every block is mirror-symmetric about its own axis, with
 its p side on the left, but the core as a whole is one row and not
 mirror-symmetric about one axis. Every port is a metal label in the top
-cell. The core measures 390.2 by 222.8 um (0.087 mm2).
+cell. The core measures 390.2 by 221.4 um (86,379 um2, the figure sc_biquad.area_um2 of `signoff run signoff/sc_biquad.toml`).
 
 ![Layout of the SC biquad core](doc/sc_biquad_layout.png)
 
