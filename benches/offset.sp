@@ -24,7 +24,7 @@ vdoc_en doc_en 0 {vdd}
 
 * Preamble for 96 cycles (1.2 us) after reset. With sequencer=1 the mode
 * sequencer's RTL runs in Icarus; otherwise a PWL source gives its waveform,
-* falling on the 97th rising clock edge after reset, at a third of the cost.
+* falling on the 97th rising clock edge after reset.
 * The sequencer's clock is held low when it is not used, so it adds no events.
 .param sequencer=0
 .param preamble_fall={100.2n + 96*12.5n + 0.3n}

@@ -58,7 +58,6 @@ PAD = 0.4
 TRACK = 0.4
 PITCH = 0.9
 SUPPLY = 1.6
-GAP = 1.5
 OUTPUT_OFFSET = 1.2
 
 

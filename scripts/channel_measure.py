@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from records import RecordError, read_columns
+from records import RecordError, crossings, read_columns
 
 
 def read_record(path):
@@ -20,13 +20,9 @@ def read_record(path):
 
 def falling_edges(time, clock):
     """Times where the clock crosses half its swing going down."""
-    middle = 0.5 * (clock.max() + clock.min())
     if clock.max() - clock.min() < 0.1:
         raise RecordError("the clock in the record does not switch")
-    above = clock > middle
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (clock[index] - middle) / (clock[index] - clock[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return crossings(time, clock, 0.5 * (clock.max() + clock.min()), False)
 
 
 def held_samples(time, clock, signal, start, length):

@@ -50,7 +50,6 @@ def merge(lines):
     """Return the lines with parallel fingers merged, and the count of devices before and after."""
     output = []
     groups = {}
-    order = []
     before = 0
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -74,7 +73,6 @@ def merge(lines):
         key = (words[5], drain, gate, source, bulk, parameters["l"], round(parameters["w"] / fingers, 4))
         if key not in groups:
             groups[key] = {"name": words[0], "w": 0.0, "nf": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             output.append(key)
         group = groups[key]
         group["w"] += parameters["w"]
@@ -91,7 +89,7 @@ def merge(lines):
                 f"nf={group['nf']:.0f} ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}\n")
         else:
             merged.append(item)
-    return merged, before, len(order)
+    return merged, before, len(groups)
 
 
 def main():

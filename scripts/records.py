@@ -1,4 +1,4 @@
-"""Reading of ngspice wrdata records."""
+"""Reading of ngspice wrdata records, and level crossings in them."""
 
 import numpy as np
 
@@ -27,3 +27,12 @@ def read_columns(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise RecordError(f"the time of the record {path} does not rise")
     return data
+
+
+def crossings(time, signal, level, rising):
+    """Times at which the signal crosses level in the given direction, interpolated."""
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from records import RecordError, read_columns
+from records import RecordError, crossings, read_columns
 
 SIGNALS = ("ota1", "ota2")
 
@@ -20,15 +20,6 @@ def read_record(path):
     if data.shape[1] != 12:
         raise RecordError(f"the record {path} needs time and value pairs of six signals, it has {data.shape[1]} columns")
     return data[:, 0], data[:, 1::2].T
-
-
-def crossings(time, signal, level, rising):
-    """Times at which the signal crosses level in the given direction, interpolated."""
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def phase_windows(time, phase, opening):
