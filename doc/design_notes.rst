@@ -186,7 +186,9 @@ vcm pulled to 1.0 V in reset
    nominal sink currents, so vcm carried the difference and sat 100 mV high.
    They now tie each OTA's outputs to its own CMFB control node, which makes
    the steered sinks diode-connected and sets the common mode from inside the
-   OTA. During reset vcm is now 0.07 mV from vdd/2 at tt (row vcm_reset).
+   OTA. During reset vcm is now 0.06 mV from vdd/2 at tt and 1.34 mV at
+   ss_cold on the extracted core (row vcm_reset in the CI run of commit
+   b5e81ad).
 
 Drawn core
 ----------
@@ -210,6 +212,14 @@ Extracted transients seven times slower
    the same cutoff within 0.06% and the same rejection within 0.01 dB
    (recorded runs channel_flat and channel_cpu), so every bench simulates the
    merged one (scripts/merge_fingers.py).
+
+Booster loops on the extracted OTA
+   With the OTA's layout key, ota_loop stopped with an unknown subcircuit,
+   because the extracted OTA is flat and the bench breaks the booster loops
+   inside the schematic's core and booster subcircuits. The bench now
+   includes the OTA's schematic for those probes, so the main loops are read
+   on the extracted OTA and the boosters on the schematic (open item
+   booster_extracted).
 
 Offset canceller and bias
 -------------------------

@@ -11,7 +11,8 @@ crossings`` targets whose output is kept under ``doc/runs``. Every figure in
 the tables comes from the row or recorded run named beside it. The figures of
 the first three tables were simulated on the schematic when those cases were
 closed; the last table says for each figure whether it comes from the
-schematic or from the extracted core.
+schematic or from the extracted core, and its row figures on the extracted
+core come from the CI run of commit b5e81ad.
 
 Cases from the review of the plan
 ---------------------------------
@@ -228,7 +229,8 @@ Cases from the review of the first landing
      - Minor
      - The reset ties each OTA's outputs to its own CMFB control node instead
        of to vcm, so no reference is loaded.
-     - Row vcm_reset (0.07 mV at tt on the schematic)
+     - Row vcm_reset (0.06 mV at tt and 1.34 mV at ss_cold on the extracted
+       core, CI run of commit b5e81ad)
    * - The crossings miss rows: the DOC preamble corner is 0.483 MHz at ff,
        high resistors and capacitors, 1.98 V and 70 C, and the OTA margins are
        54.8 deg (boosters 42.9 deg) at ss, low resistors and capacitors,

@@ -90,8 +90,10 @@ are the recorded runs, each run alone beside other work.
 
 `.ci/run` took 30 minutes 15 seconds of wall time and 197 CPU-minutes on
 8 cores (the signoff spec check 1708 s) with one other simulation running
-beside it, and 24 minutes 17 seconds and 160 CPU-minutes alone on the next
-commit, 4514104, which changed only documents; the plan's budget is 30
+beside it, 24 minutes 17 seconds and 160 CPU-minutes alone on the next
+commit, 4514104, which changed only documents, and 30 minutes 38 seconds and
+203 CPU-minutes on d956eb4, which shared a helper between the measurement
+scripts and gave the same figures to the last digit; the plan's budget is 30
 minutes. On a
 2-core machine the same work would take about 100 minutes, inside the
 120-minute limit but with little room. No simulator tolerance is loosened
