@@ -64,7 +64,8 @@ SCHEMATIC_VIEW := "schematic (transistors, estimated wire loads)"
 RUNS := doc/runs
 runs: extract $(RUNS)/switch_ron.txt $(RUNS)/headroom_frontend.txt $(RUNS)/headroom_ota.txt \
 	$(RUNS)/ota1_mismatch.txt $(RUNS)/doc_mismatch.txt $(RUNS)/offset_tones.txt \
-	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt $(RUNS)/offset_preamble_source.txt
+	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt $(RUNS)/offset_preamble_source.txt \
+	$(RUNS)/response.txt
 
 $(RUNS)/switch_ron.txt: benches/switch_ron.sp design/sc_biquad.sp design/track_hold.sp
 	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) switch_ron switch_ron ss_cold --schematic --out $(BUILD)/runs/switch_ron
@@ -84,6 +85,12 @@ $(RUNS)/channel_flat.txt: benches/channel.sp design/*.sp $(EXTRACTED)
 	-VIEW="transistors; the SC biquad core and the lone OTA extracted from their layouts (capacitance only, each finger a transistor as Magic writes it), the other blocks schematic with estimated wire loads" \
 		$(RECORD) channel_flat channel tt -D merged=$(BUILD)/extracted/sc_biquad.spice \
 		-D merged_ota=$(BUILD)/extracted/ota_folded_cascode.spice --out $(BUILD)/runs/channel_flat
+
+# Channel response over 30 tones at the three corners, for the datasheet
+RESPONSE_TONES = $(BUILD)/runs/response/spec/response/$(1)/post.log
+$(RUNS)/response.txt: benches/response.sp scripts/channel_measure.py design/*.sp $(EXTRACTED)
+	-$(RECORD) response response tt,ss_cold,ff_hot -j 3 --out $(BUILD)/runs/response
+	-for corner in tt ss_cold ff_hot; do echo "Tones at $$corner"; grep ' tone ' $(call RESPONSE_TONES,$$corner); done >> $@
 
 # Headroom listings at ss_cold, with the table of the post step appended
 HEADROOM_TABLE = $(BUILD)/runs/$(1)/spec/$(1)/ss_cold/post.log

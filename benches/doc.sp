@@ -38,6 +38,7 @@ let normal = (v(non_p) - v(non_n)) / (v(noff_p) - v(noff_n))
 let preamble = (v(pon_p) - v(pon_n)) / (v(poff_p) - v(poff_n))
 let normal_mag = mag(normal)
 let preamble_mag = mag(preamble)
+wrdata doc_response.dat normal_mag preamble_mag
 meas ac hp_normal_hz when normal_mag=0.70711 rise=1
 meas ac hp_preamble_hz when preamble_mag=0.70711 rise=1
 let hp_normal_khz = hp_normal_hz / 1e3

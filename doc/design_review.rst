@@ -254,3 +254,54 @@ Cases from the review of the first landing
      - LVS compares every capacitor's unit count with the schematic, and a
        planted fault leaves one unit of C2 off each side.
      - LVS of signoff/sc_biquad.toml; fault c2_unit
+
+Cases from the review of the model and logic plan
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The planned model fault, the Tow-Thomas damping resistor halved,
+       cannot fail group_delay, because it lowers the variation.
+     - Serious
+     - The model fault swaps the gates of the canceller's capacitance
+       select, so normal mode keeps the preamble capacitance. The model's
+       canceller integrator takes its rate from the circuit's -3 dB corner
+       in each mode, because the circuit's preamble loop has excess phase
+       near its crossover and an integrator set to the crossover put the
+       model's corner at 0.75 MHz against the circuit's 0.61 MHz, which
+       left the fault at 132 ns. With the corner the faulty channel gives
+       155 to 158 ns on the model. The drawn capacitor ratios give 30.6 ns
+       of variation on the model at tt, not the plan's 27 ns, because they
+       place the SC biquad at 4.27 MHz and Q 0.94.
+     - Rows group_delay and model_cutoff; fault doc_select
+   * - The sequencer's reset release is asynchronous, so a release between
+       recovery and removal can let the restart flop leave reset an edge
+       before the count and preamble flops.
+     - Serious
+     - rst_n is asserted asynchronously and released through two flops on
+       clk, and every other flop takes the synchronized reset. The
+       testbench releases reset at random phases of clk and checks that
+       preamble falls exactly hold_cycles cycles after the third edge.
+     - Rows sequencer_bench and sequencer_reset
+   * - A bypassed strobe synchronizer passes a testbench that only counts
+       preamble cycles.
+     - Minor
+     - The testbench checks that preamble rises on the second or third edge
+       after each strobe. A bypassed synchronizer gave 54 failures in
+       Icarus, and the planted count fault gives 102 in Icarus and
+       Verilator together.
+     - Row sequencer_bench; fault count_short
+   * - The flow bench printed setup slack only, while the synchronizer hops
+       are hold paths at the fast corner.
+     - Minor
+     - The flow bench times the routed block with one corner's Liberty at a
+       time and prints the worse of setup and hold at each. Hold is the
+       worse at both (0.638 ns slow, 0.162 ns fast, the fast one on the
+       synchronizer hops), with a 5% derate.
+     - Rows sequencer_route, sequencer_slack_slow and sequencer_slack_fast

@@ -9,15 +9,29 @@ module mode_sequencer (
     output logic        preamble
 );
 
+    logic [1:0]  reset_sync;
+    logic        rst_sync_n;
     logic [2:0]  strobe_sync;
     logic        restart;
     logic [11:0] remaining;
     logic [11:0] remaining_next;
     logic        strobe_rise;
 
-    // Synchronise the strobe pin; it comes from the gain control, not from clk
+    // Release reset through two flops on clk. Assertion stays asynchronous;
+    // a release between recovery and removal must not let restart leave
+    // reset one edge before the count and preamble flops.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = reset_sync[1];
+
+    // Synchronise the strobe pin; it comes from the gain control, not from clk
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
             strobe_sync <= 3'b000;
         else
             strobe_sync <= {strobe_sync[1:0], gain_strobe};
@@ -36,8 +50,8 @@ module mode_sequencer (
     end
 
     // Hold preamble from reset until the count has run out, so the DOC starts wide
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             restart   <= 1'b1;
             remaining <= 12'd0;
             preamble  <= 1'b1;

@@ -141,7 +141,7 @@ last on each.
 | offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
-| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 28 and 8 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
+| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 32 and 10 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
 | track_hold | inp inn outp outn trk trkb | LVT transmission gates, half-size dummies, 0.5 pF hold capacitors |
 | clock_phases | clk rst p1 p2 p1b p2b p1eb p2eb | non-overlapping two-phase generator; p1eb, p2eb are the early phases, active low |
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |
@@ -151,9 +151,11 @@ Each bias output sources 10 uA into the consumer's diode-connected NFET. The
 input common mode is vdd/2 within 0.1 V, driven through 100 ohm per side, and
 the output drives 0.5 pF per side. While rst is high the phases hold p1 high,
 the SC integrators' virtual grounds are tied to vcmi and each OTA's outputs to
-its own CMFB control node, the DOC's integrating capacitance is reset, and the mode sequencer holds preamble high. gain_strobe is synchronized
-by two flops; it must be high for at least two clock periods, and a new strobe
-restarts the count.
+its own CMFB control node, the DOC's integrating capacitance is reset, and
+the mode sequencer holds preamble high. The sequencer's reset is asserted
+asynchronously and released through two flops on clk, and gain_strobe passes
+two flops before its rising edge is taken; it must be high for at least one
+clock period and 0.2 ns, and a new strobe restarts the count.
 
 ## Layout
 
