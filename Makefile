@@ -4,7 +4,7 @@ CONFIG := signoff/hybrid_filter.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract channel test unit signoff bench runs crossings clean
+.PHONY: all rtl layout extract channel test unit signoff bench runs crossings datasheet clean
 
 all: rtl
 
@@ -65,7 +65,7 @@ RUNS := doc/runs
 runs: extract $(RUNS)/switch_ron.txt $(RUNS)/headroom_frontend.txt $(RUNS)/headroom_ota.txt \
 	$(RUNS)/ota1_mismatch.txt $(RUNS)/doc_mismatch.txt $(RUNS)/offset_tones.txt \
 	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt $(RUNS)/offset_preamble_source.txt \
-	$(RUNS)/response.txt
+	$(RUNS)/response.txt $(RUNS)/offset_reltol.txt
 
 $(RUNS)/switch_ron.txt: benches/switch_ron.sp design/sc_biquad.sp design/track_hold.sp
 	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) switch_ron switch_ron ss_cold --schematic --out $(BUILD)/runs/switch_ron
@@ -108,6 +108,12 @@ $(RUNS)/headroom_ota.txt: benches/headroom_ota.sp scripts/headroom_table.py desi
 $(RUNS)/offset_preamble_source.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp
 	-$(RECORD) offset_preamble_source offset tt --at sequencer=0,1 --at input_offset=0.01 --samples 0 -j 2 --out $(BUILD)/runs/offset_preamble_source
 
+# The offset bench's loosened tolerance against ngspice's default, on four yield samples and the sequencer's run
+$(RUNS)/offset_reltol.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp $(EXTRACTED)
+	-$(RECORD) offset_reltol offset tt --at offset_reltol=1e-3,2e-3 --at vdd=1.62 --samples 4 -j 8 --out $(BUILD)/runs/offset_reltol
+	-echo "Offset and ngspice analysis time of each run" >> $@
+	-for run in $(BUILD)/runs/offset_reltol/spec/offset/*/; do echo "$$(basename $$run): $$(grep -h '^offset_mv' $$run/run.log) mV, $$(grep -h 'Total analysis time' $$run/run.log)"; done >> $@
+
 # Mismatch runs, 30 fixed seeds at tt and 1.62 V
 $(RUNS)/ota1_mismatch.txt: benches/ota1_offset.sp design/ota_folded_cascode.sp
 	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) ota1_mismatch ota1_offset tt --at vdd=1.62 --samples 30 -j 2 --schematic --out $(BUILD)/runs/ota1_mismatch
@@ -119,6 +125,11 @@ $(RUNS)/doc_mismatch.txt: benches/doc_offset.sp design/offset_canceller.sp desig
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_lowrc_lv,ss_lowrc_hv,ff_highrc_lv,ff_highrc_hv
 crossings: rtl extract
 	-CONFIG=crossings.toml $(RECORD) crossings "doc opamp_loop ota_loop ota_settle switch_ron" $(CROSSINGS) -j 5 --out $(BUILD)/crossings
+
+# Datasheet curves from the last signoff run (make test) and the recorded response run
+datasheet: $(BUILD)/gds/sc_biquad.gds
+	python3 scripts/datasheet_plots.py --signoff $(BUILD)/signoff/hybrid_filter/spec --response $(BUILD)/runs/response/spec/response
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/gds/sc_biquad.gds doc/sc_biquad_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -5,6 +5,11 @@ vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 iref vdd_bench iref 10u
 
+* Loosen the relative tolerance from ngspice's 1e-3 to cut the 30 yield
+* samples' CPU time; recorded run offset_reltol compares the two
+.param offset_reltol=2e-3
+.options reltol={offset_reltol}
+
 * Input at mid-supply through the source resistance, with an optional offset and
 * training tones (1.25, 2.5 and 3.75 MHz) that stop when preamble falls
 .param input_offset=0
@@ -24,7 +29,8 @@ vdoc_en doc_en 0 {vdd}
 
 * Preamble for 96 cycles (1.2 us) after reset. With sequencer=1 the mode
 * sequencer's RTL runs in Icarus; otherwise a PWL source gives its waveform,
-* falling on the 97th rising clock edge after reset.
+* falling on the 97th rising clock edge after reset. The RTL releases its
+* reset through two flops, so its preamble falls two cycles later.
 * The sequencer's clock is held low when it is not used, so it adds no events.
 .param sequencer=0
 .param preamble_fall={100.2n + 96*12.5n + 0.3n}

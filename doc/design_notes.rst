@@ -320,3 +320,29 @@ CPU time on a slower machine
    Gear integration cost 28% more (scratch runs, same day); the matrix load,
    that is the BSIM4 evaluation, is 73% of the time. The budget stays open
    (ci_time in signoff/pending).
+
+The sequencer released reset on different edges
+   Every flop of the first mode sequencer took rst_n directly, so a release
+   between recovery and removal could free the restart flop one edge before
+   the count and preamble flops, and preamble would then fall after one or
+   two cycles. rst_n is now released through two flops on clk and the other
+   flops take the synchronized reset. Preamble therefore falls hold_cycles
+   cycles after the third clock edge that follows the release, and the
+   testbench checks that edge for releases at random phases (row
+   sequencer_bench; the old RTL gave 33 failures in it in a scratch run in Icarus).
+
+The model's canceller set from its loop crossover
+   The model bench first gave the model's canceller integrator the unity
+   crossing of the circuit's loop. In normal mode that is exact, but in
+   preamble mode the circuit's loop has a finite DC gain and excess phase
+   near its 0.75 MHz crossover, so the model put its high-pass corner at
+   0.75 MHz where the circuit's is 0.61 MHz (doc bench, tt). With the
+   capacitance select inverted, normal mode then read 132 ns of group-delay
+   variation on the model, under the 150 ns limit, although the circuit's
+   own loop phase added to the model's other sections gives about 164 ns
+   (scratch runs of the model bench at tt). The rate now puts the model's
+   -3 dB corner where the circuit's is, which gives 155 to 157 ns under the
+   fault and 30.5 ns without it. A normal-mode capacitor ten times too small
+   (98 kHz corner) gives only 143 ns, so group_delay catches only a
+   canceller left at a corner of several hundred kHz. The preamble-mode
+   shape stays open (model_doc_preamble in signoff/pending).

@@ -222,9 +222,13 @@ Cases from the review of the first landing
        the same time points (46,565 against 46,612) and CPU time (273 against
        274 s), so this saves nothing here. The extracted core's fingers are
        merged into multi-finger devices, which cuts an extracted channel run
-       from 1,094 to 233 CPU-s. No simulator tolerance is loosened.
-     - Recorded runs offset_preamble_source, channel_cpu and channel_flat;
-       CI time in the README
+       from 1,094 to 233 CPU-s. With the model bench and the sequencer's
+       flow added, CI took 41 minutes and 242 CPU-minutes on 8 cores, so the
+       offset bench alone now runs at reltol 2e-3, which moved four yield
+       samples by 0.03 mV or less and cut their CPU time by 6% to 27%. The
+       time stays open (ci_time in signoff/pending).
+     - Recorded runs offset_preamble_source, offset_reltol, channel_cpu and
+       channel_flat; CI time in the README
    * - vcm moves to 1.0 V during reset.
      - Minor
      - The reset ties each OTA's outputs to its own CMFB control node instead
@@ -276,10 +280,12 @@ Cases from the review of the model and logic plan
        near its crossover and an integrator set to the crossover put the
        model's corner at 0.75 MHz against the circuit's 0.61 MHz, which
        left the fault at 132 ns. With the corner the faulty channel gives
-       155 to 158 ns on the model. The drawn capacitor ratios give 30.6 ns
+       155.0 to 157.5 ns on the model (fault runs of the CI run of commit
+       6c78173). The drawn capacitor ratios give 30.6 ns
        of variation on the model at tt, not the plan's 27 ns, because they
        place the SC biquad at 4.27 MHz and Q 0.94.
-     - Rows group_delay and model_cutoff; fault doc_select
+     - Rows group_delay (30.3 to 30.6 ns) and model_cutoff (0.62% to
+       0.85%); fault doc_select
    * - The sequencer's reset release is asynchronous, so a release between
        recovery and removal can let the restart flop leave reset an edge
        before the count and preamble flops.
@@ -294,8 +300,8 @@ Cases from the review of the model and logic plan
      - Minor
      - The testbench checks that preamble rises on the second or third edge
        after each strobe. A bypassed synchronizer gave 54 failures in
-       Icarus, and the planted count fault gives 102 in Icarus and
-       Verilator together.
+       Icarus in a scratch run, and the planted count fault gives 102 in
+       Icarus and Verilator together.
      - Row sequencer_bench; fault count_short
    * - The flow bench printed setup slack only, while the synchronizer hops
        are hold paths at the fast corner.

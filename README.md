@@ -25,9 +25,10 @@ and a narrow one in normal mode.
 ## Results
 
 Every figure below comes from the CI run of 23 December 2026 on commit
-b5e81ad (`signoff run signoff/hybrid_filter.toml` and `signoff run
+6c78173 (`signoff run signoff/hybrid_filter.toml` and `signoff run
 signoff/sc_biquad.toml`, as `make test` makes them). The view is transistors
-throughout. The SC biquad core is simulated from its extracted layout
+throughout, but for the group delay and the model's cutoff error, which come
+from the model. The SC biquad core is simulated from its extracted layout
 (capacitance only, parallel fingers merged) in every bench that holds it
 (channel, offset, startup, ota_settle, sc_tones), and the lone OTA from its own
 extracted layout in ota_loop; the run logs show the 1,478 wiring capacitors
@@ -47,7 +48,7 @@ the other blocks have no layout.
 | Gain at 1 MHz | 11.5 to 12.5 dB at tt, 11 to 13 dB | 12.05 dB | 12.02 dB | 12.14 dB | channel | extracted |
 | Power | 14 mW at tt | 11.40 mW | | | channel | extracted |
 | Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 29 of 30 (sigma 5.8 mV) | | | offset | extracted |
-| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.73 mV | 0.04 mV | -1.91 mV | offset | extracted |
+| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.58 mV | 0.14 mV | -1.71 mV | offset | extracted |
 | DOC corner, normal mode | 20 kHz or less | 11.5 kHz | 11.0 kHz | 11.9 kHz | doc | none |
 | DOC corner, preamble mode | 0.5 MHz or more | 0.614 MHz | 0.593 MHz | 0.617 MHz | doc | none |
 | DOC peaking | 1 dB or less | 0.71 dB | 0.75 dB | 0.66 dB | doc | none |
@@ -62,50 +63,59 @@ the other blocks have no layout.
 | Start-up, 90% supply to common modes settled | 2 us or less | 0.52 us | 0.17 us | 0.52 us | startup | extracted |
 | vcm from vdd/2 while reset is held | 10 mV or less | 0.06 mV | 1.34 mV | 0.05 mV | startup | extracted |
 | Input-referred noise at 1 MHz, .noise estimate of the continuous-time part | 20 nV/rtHz (stretch) | 23.7 | 24.0 | 23.8 | noise | none |
+| Group-delay variation, 0.3 to 4 MHz, normal mode (model) | 150 ns or less | 30.5 ns | 30.3 ns | 30.6 ns | model | extracted capacitors |
+| Model cutoff against the transistors' | 5% or less | 0.66% | 0.62% | 0.85% | model | extracted |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | logic |
+| Sequencer routing violations, worse of setup and hold slow and fast | 0, 0 ns or more | 0, 0.638 ns, 0.162 ns | | | sequencer_flow | routed sky130hd |
 
 The drawn core passes DRC in KLayout and Magic and LVS, and its fault
-c2_unit is caught. The group delay and the model's cutoff error wait for the
-real-number model, and the sequencer rows wait for its own bench and flow.
-These rows, OTA settling and the remaining open figures stand in
+c2_unit is caught, as are the channel's faults doc_polarity, doc_select and
+count_short. OTA settling and the remaining open figures stand in
 `signoff/pending`. The crossings of the specification's ranges are in
 `doc/runs/crossings.txt`.
 
 ### CPU time
 
-CPU time and time points of one run of each long bench at tt, from the CI run
-above, which ran eight simulations at once on the 8 cores of the machine of
-23 December 2026 (ngspice's own count, one thread a run). The channel figures
-are the recorded runs, each run alone beside other work.
+CPU time of each long bench in the CI run of 6c78173, which ran eight
+simulations at once on the 8 cores of the machine of 23 December 2026
+(ngspice's total analysis time, one thread a run, over the corners or
+samples). The channel figures are recorded runs, each run alone beside
+other work.
 
 | Bench | Runs in `signoff run` | CPU time | Time points |
 |---|---|---|---|
 | channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`) | |
 | channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`) | |
-| offset, yield sample (1.85 us, PWL preamble) | 30 samples at 1.62 V | 359 s | 46,225 |
-| offset with the sequencer's RTL (1.85 us) | 3 | 258 s | 46,612 |
-| startup (3.5 us) | 3 | 163 s | 28,747 |
-| ota_settle (two 0.55 us transients) | 3 | 185 s | 30,400 to 32,397 each |
+| offset, yield sample (1.85 us, PWL preamble) | 30 samples at 1.62 V | 238 to 426 s, 9,229 s in all, at reltol 1e-3 | 46,014 to 46,225 |
+| offset with the sequencer's RTL (1.85 us) | 3 | 353 to 396 s at reltol 1e-3 | 46,566 |
+| model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 270 to 285 s, of which the transistor channel 231 to 241 s and the model 3 to 4 s | |
+| startup (3.5 us) | 3 | 222 to 313 s | |
+| ota_settle (two 0.55 us transients) | 3 | 99 to 108 s | |
 | sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 68 s | 14,139 to 16,167 |
+| sequencer_flow (stock OpenROAD flow on two threads) | 1 | 91 s, 78 s of wall time | |
+| sequencer (Icarus and Verilator) | 1, and 1 under the fault count_short | under 20 s, most of it Verilator's build | |
 | doc, ota_loop, opamp_loop, noise | 3 each | under 10 s each | |
 
-`.ci/run` took 30 minutes 15 seconds of wall time and 197 CPU-minutes on
-8 cores (the signoff spec check 1708 s) with one other simulation running
-beside it, 24 minutes 17 seconds and 160 CPU-minutes alone on the next
-commit, 4514104, which changed only documents, and 30 minutes 38 seconds and
-203 CPU-minutes on d956eb4, which shared a helper between the measurement
-scripts and gave the same figures to the last digit; the plan's budget is 30
-minutes. On a
-2-core machine the same work would take about 100 minutes, inside the
-120-minute limit but with little room. No simulator tolerance is loosened
-from ngspice's defaults. The 30 offset samples are the largest part; the PWL
-preamble did not shorten them (recorded run offset_preamble_source).
+`.ci/run` took 41 minutes 7 seconds of wall time and 242 CPU-minutes on
+8 cores on 6c78173 (the signoff spec check 1917 s, its faults 443 s), against
+24 to 31 minutes and 160 to 203 CPU-minutes before the model and the
+sequencer's bench and flow were added; the plan's budget is 30 minutes. On a
+2-core machine the same work would take about 121 minutes, over the
+120-minute limit. The 30 offset samples are 154 of those CPU-minutes, so the
+offset bench now runs at reltol 2e-3 instead of ngspice's 1e-3. On four yield
+samples the offset moved by 0.03 mV or less and the CPU time fell by 6% to
+27%, and with the sequencer's RTL the offset moved by 0.22 mV and the CPU
+time fell by 32% (recorded run offset_reltol, ten runs at once). Every other bench keeps
+ngspice's default tolerances.
 
 ## Running it
 
 You need the tools that the project uses: ngspice 45 with XSPICE and Icarus
-Verilog's ngspice bridge (ivlng), Icarus Verilog, Python 3 with NumPy, GNU make,
-the SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the project's sign-off
-command. `signoff` supplies the kit's models and corners to every bench and
+Verilog's ngspice bridge (ivlng), Icarus Verilog, Verilator, Python 3 with
+NumPy and the klayout module, GNU make, the SKY130 kit under `PDK_ROOT`
+(sky130A), OpenROAD, Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, and
+`signoff`, the project's sign-off command. The datasheet's curves
+(`make datasheet`) also need matplotlib. `signoff` supplies the kit's models and corners to every bench and
 judges each figure against the specification's limits. Only a run whose last
 line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has
 every failure on the open-item list, `signoff/pending`.
@@ -197,10 +207,80 @@ layouts, so every bench that holds them simulates their extracted netlists
 `scripts/merge_fingers.py` merges parallel fingers into multi-finger devices
 first; the merged netlist is the one simulated.
 
+## Model
+
+`model/hybrid_filter_model.sv` is a real-number SystemVerilog model of the
+channel for chip simulations, one module a section. Its signal ports are real
+(inp, inn, outp, outn as node voltages) beside the logic inputs clk, rst,
+preamble and doc_en, and its parameters are real module parameters.
+
+| Section | Model |
+|---|---|
+| Passive pole and Tow-Thomas biquad | one three-state continuous-time system, trapezoidal rule at 16 steps a clock period |
+| DOC | an integrator whose rate follows preamble, subtracted at the biquad's input, shaped by the biquad normalised to unity DC gain |
+| SC biquad | the charge equations of each virtual ground at the end of each phase, with the OTAs' finite DC gain and the virtual grounds' parasitic capacitance |
+| Track-and-hold | a sample of the SC biquad's output at the fall of p1, held for the period |
+
+The bench model (`scripts/model_bench.py`, a command bench) parameterises the
+model at the corner it is given from block runs through the same netlists as
+the other benches: an .ac of the front end fitted as a pole times a biquad
+(0.3 to 11 MHz), the DOC's -3 dB corner in each mode, the SC biquad's
+capacitors read from the extracted core with the MIM unit measured at that
+corner, each OTA's DC gain from the extracted OTA, and each block's offset.
+It writes `model_params.txt` into its run folder, runs the model in Icarus
+with the channel bench's multitone and with 38 tone pairs from 0.3 to 4 MHz,
+and prints gd_variation_ns and model_cutoff_mhz. It then runs the transistor
+channel at the same corner and prints cutoff_error_pct. That run is 2.45 us
+long, with the analysis window from 0.45 us, because the fault doc_select
+reruns the whole bench at every corner; at tt its cutoff is 4.42086 MHz
+against the channel bench's 4.42055 MHz.
+
+You can run the model alone from a parameter file:
+
+    python3 scripts/model_run.py tests/cases/model_params_nominal.txt build/model
+    python3 scripts/channel_measure.py build/model/multitone.dat
+    python3 scripts/model_measure.py build/model/group_delay.dat
+
+## Mode sequencer
+
+`rtl/mode_sequencer.sv` drives the DOC's preamble input.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | the 80 MHz sampling clock |
+| rst_n | input | active-low reset, asserted asynchronously and released through two flops on clk |
+| gain_strobe | input | gain-change strobe from another clock domain; its rising edge passes two flops |
+| hold_cycles[11:0] | input | preamble length in clock cycles, static while a count is loaded |
+| preamble | output | high for preamble mode |
+
+preamble is high while rst_n is low and falls hold_cycles cycles after the
+third rising clk edge that follows the release of rst_n. After each rising
+edge of gain_strobe it rises on the third clk edge and stays high for exactly
+hold_cycles cycles. A strobe during a count restarts it, hold_cycles of 0
+gives no preamble after a strobe, and gain_strobe must stay high for at least
+one clock period and 0.2 ns.
+
+The bench sequencer (`scripts/sequencer_bench.py`) runs the self-checking
+testbench `tb/mode_sequencer_tb.sv` in Icarus and Verilator: reset releases
+and strobes at random phases of clk from fixed seeds, strobes of the minimum
+width, hold_cycles of 0, 1 and 4095, long strobes, strobes during a count and
+reset during a count, 393 checks of the preamble count and of the latency
+from each strobe. The reset test `tb/mode_sequencer_reset_tb.sv` runs in
+Icarus and counts every unknown output from the first clock edge after reset.
+The bench sequencer_flow (`flow/run_flow.sh`) takes the RTL through the
+kit's stock OpenROAD flow on sky130hd at 80 MHz with a 5% derate, then times
+the routed block with the slow and the fast Liberty one at a time and prints
+the routing violations and the worse of setup and hold at each corner. The
+fault `tests/faults/count_short.patch` loads the count one short, which the
+testbench must catch.
+
 ## Documents
 
+- `doc/datasheet.md`: the user's guide to the IP, with its pins, modes,
+  electrical characteristics and main curves.
 - `doc/design_review.rst`: the cases found in the plan, their fixes and the
   row, test or run that covers each.
 - `doc/design_notes.rst`: the design failures met so far, with cause and fix.
 - `doc/runs/`: recorded runs (on-resistance sweep, headroom listings,
-  mismatch runs, training tones, early reset release, CPU time).
+  mismatch runs, training tones, early reset release, CPU time, the channel
+  response over 30 tones).

@@ -1,0 +1,173 @@
+# opamphybridfilter datasheet
+
+opamphybridfilter is the baseband channel-select filter of one I path of a
+WLAN receiver on SKY130. It is a fifth-order low-pass with a -3 dB cutoff of
+4.5 MHz that holds within 12% over process, supply (1.62 to 1.98 V) and
+temperature (0 to 70 C) without a tuning loop. A passive-RC pole and an
+active-RC Tow-Thomas biquad with 12 dB of gain form a continuous-time front
+end placed above the band. A switched-capacitor biquad clocked at 80 MHz sets
+the cutoff with capacitor ratios and places the Hourglass zero pair near
+11 MHz, and a track-and-hold presents one held sample a clock period to the
+ADC. A DC-offset canceller (DOC) closes around the Tow-Thomas biquad. Its
+corner is wide (about 0.6 MHz) in preamble mode, so the offset is acquired
+quickly after a gain change, and narrow (about 11 kHz) in normal mode. A
+mode sequencer in SystemVerilog holds preamble mode for a programmed number
+of clock cycles after reset and after each gain-change strobe.
+
+The deliverables are the transistor-level SPICE subcircuits under `design/`
+(top level `hybrid_filter`), the drawn SC biquad core (`make layout`), the
+sequencer's RTL `rtl/mode_sequencer.sv`, and the real-number SystemVerilog
+model `model/hybrid_filter_model.sv` for chip simulations.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | input | differential input, common mode vdd/2 within 0.1 V, driven through 100 ohm per side, up to 0.25 V peak-to-peak differential |
+| outp, outn | output | held differential output to the ADC (0.5 pF per side), up to 1.0 V peak-to-peak, valid while clk is low |
+| clk | input | 80 MHz sampling clock, 50% duty, CMOS levels |
+| iref | input | 10 uA reference current into the pin |
+| rst | input | active-high reset of the SC biquad, the track-and-hold and the DOC's integrating capacitance |
+| preamble | input | high for the DOC's wide corner, low for normal mode; drive it from the mode sequencer |
+| doc_en | input | high to close the DOC loop |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The mode sequencer (`rtl/mode_sequencer.sv`) is a separate block with the pins
+clk, rst_n, gain_strobe, hold_cycles[11:0] and preamble.
+
+## Operation
+
+The filter runs from clk. The clock generator derives two non-overlapping
+phases: p1 while clk is high and p2 while it is low. The SC biquad samples the
+front end on p1, and the track-and-hold tracks the SC biquad's output on p1
+and holds it on p2, so the ADC must sample outp and outn while clk is low.
+The passband gain is 12 dB, and the group delay in the band is about 80 to
+110 ns on the model.
+
+Hold rst high for at least 100 ns after the supply and clk are up, and for
+0.5 us after vdd reaches 90% when rst comes from a power-on reset. While rst
+is high p1 is held, the SC integrators and the track-and-hold are reset, and
+the DOC's integrating capacitance is shorted, so the canceller starts from
+zero offset. Every amplifier's output common mode is within 50 mV of its
+target within 2 us of the supply reaching 90%.
+
+Keep doc_en high in operation. The DOC removes the offset of the front end
+at the Tow-Thomas output. In normal mode its corner is about 11 kHz. After
+reset and after each gain change, drive preamble high through the mode
+sequencer, which widens the corner to about 0.6 MHz so that the offset is
+acquired within about 1 us, and then returns to normal mode. The offset
+benches use hold_cycles = 96 (1.2 us).
+
+### Mode sequencer timing
+
+| Event | preamble |
+|---|---|
+| rst_n low | high at once (asynchronous) |
+| rst_n rises | falls hold_cycles cycles after the third rising clk edge that follows |
+| gain_strobe rises | rises on the third rising clk edge that follows, then stays high for exactly hold_cycles cycles |
+| gain_strobe rises during a count | the count restarts from hold_cycles |
+| hold_cycles = 0 | a strobe gives no preamble |
+
+gain_strobe may come from another clock domain. It must stay high for at
+least one clock period and 0.2 ns, and low for as long between strobes.
+hold_cycles must be stable from the strobe's rising edge until the count is
+loaded, three clock edges later. The sequencer routes at 80 MHz on sky130hd
+with 0.64 ns of hold slack at the slow corner and 0.16 ns at the fast corner
+(bench sequencer_flow, worse of setup and hold with a 5% derate).
+
+## Electrical characteristics
+
+Every figure comes from the CI run of commit 6c78173 (`signoff run
+signoff/hybrid_filter.toml` and `signoff run signoff/sc_biquad.toml`, made by
+`make test` in `.ci/run`) at the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low
+resistors and capacitors). Min and max are over those three corners, and
+typical is tt. The view is transistors: the SC biquad core (and the OTA
+alone in ota_loop) is its extracted layout with capacitance only, every other
+block is schematic with estimated wire loads, and group delay and the model's
+cutoff error come from the model. The offset bench has since moved from
+ngspice's reltol of 1e-3 to 2e-3, which moved four yield samples by 0.03 mV
+or less (recorded run offset_reltol).
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench, view |
+|---|---|---|---|---|---|---|
+| Cutoff (-3 dB below the 1 MHz gain) | normal mode | 4.260 MHz | 4.421 MHz | 4.509 MHz | 3.96 to 5.04 MHz | channel, extracted core |
+| Passband gain at 1 MHz | | 12.02 dB | 12.05 dB | 12.14 dB | 11.5 to 12.5 dB at tt, 11 to 13 dB | channel, extracted core |
+| Rejection at 11 MHz | relative to 1 MHz | 42.8 dB | 46.1 dB | 48.9 dB | 32 dB or more | channel, extracted core |
+| SC biquad alone, 1 MHz over 11 MHz | two tones | 41.5 dB | 41.8 dB | 43.7 dB | 32 dB or more | sc_tones, extracted core |
+| Power | multitone record, clock phases included | | 11.40 mW | | 14 mW at tt | channel, extracted core |
+| Group-delay variation, 0.3 to 4 MHz | normal mode | 30.3 ns | 30.5 ns | 30.6 ns | 150 ns | model |
+| Model cutoff error against the transistors | same corner | 0.62% | 0.66% | 0.85% | 5% | model and channel |
+| Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 29 of 30 | | 29 of 30 | offset, extracted core |
+| Output offset sigma | 30 samples at tt and 1.62 V | | 5.8 mV | | reported | offset, extracted core |
+| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.71 mV | -0.58 mV | 0.14 mV | 15 mV | offset, extracted core |
+| DOC corner, normal mode | | 10.99 kHz | 11.48 kHz | 11.91 kHz | 20 kHz or less | doc, schematic |
+| DOC corner, preamble mode | | 0.593 MHz | 0.614 MHz | 0.617 MHz | 0.5 MHz or more | doc, schematic |
+| DOC peaking | either mode | 0.66 dB | 0.71 dB | 0.75 dB | 1 dB or less | doc, schematic |
+| Input-referred noise at 1 MHz | .noise estimate of the continuous-time part | 23.7 nV/rtHz | 23.7 nV/rtHz | 24.0 nV/rtHz | 20 nV/rtHz (stretch) | noise, schematic |
+| Start-up | supply at 90% to every common mode within 50 mV | 0.17 us | 0.52 us | 0.52 us | 2 us | startup, extracted core |
+| Op-amp differential margin | in place | 57.8 deg | 63.1 deg | 63.1 deg | 55 deg | opamp_loop, schematic |
+| Op-amp CMFB margin | in place | 58.0 deg | 65.3 deg | 73.8 deg | 45 deg | opamp_loop, schematic |
+| OTA margin, worse phase | | 56.1 deg | 58.7 deg | 60.9 deg | 55 deg | ota_loop, extracted OTA |
+| Booster margin, worse phase | | 46.1 deg | 48.5 deg | 48.7 deg | 45 deg | ota_loop, schematic OTA |
+| OTA settling error in the clock generator's window | worst OTA and phase | 0.15% | 0.42% | 2.11% | 0.1% (missed) | ota_settle, extracted core |
+
+The noise figure is an estimate from .noise of the continuous-time part,
+because ngspice has no periodic noise analysis and its devices are silent in
+transient. The sequencer passes its testbench (393 checks in Icarus and in
+Verilator) and its reset test with no failure and no unknown output, and
+routes with no violation (bench sequencer and sequencer_flow).
+
+The model runs about 2,400 times faster than the transistors per simulated
+microsecond (model_speed_ratio of the model bench in the same CI run, 0.04
+against 94 to 98 CPU-s, eight simulations at once).
+
+## Curves
+
+![Channel response at the three corners](channel_response.png)
+
+The channel response over 30 tones from 0.5 to 15 MHz, read from held
+samples as the channel bench reads them (recorded run response, transistors
+with the core extracted). The zero pair sits at 11 MHz, and above it the
+response rises again to about -18 dB at 15 MHz at tt.
+
+![Group delay at the three corners](group_delay.png)
+
+The group delay in normal mode from 0.3 to 4 MHz on the model, parameterised
+at each corner by the model bench of the CI run above. It includes the
+quarter period at which the held output is read.
+
+![DOC response in both modes](doc_response.png)
+
+The DOC's high-pass, the front end's response with the loop closed over its
+response with the loop open, in normal mode (solid) and preamble mode
+(dashed), bench doc of the CI run above on the schematic. The preamble curve
+flattens near -37 dB below about 10 kHz, because the canceller's integrator
+has a finite DC gain, and both modes peak by about 0.7 dB near 10 MHz.
+
+![Offset of the 30 mismatch samples](offset_histogram.png)
+
+The output offset of the 30 fixed-seed mismatch samples at tt and 1.62 V
+after preamble and the switch-over to normal mode, bench offset of the CI run
+above with the core extracted.
+
+![Layout of the SC biquad core](sc_biquad_layout.png)
+
+The drawn SC biquad core, 390.2 by 221.4 um (86,379 um2), which passes DRC
+in KLayout and Magic and LVS.
+
+## What is not met
+
+These stand in `signoff/pending` and are printed by every CI run.
+
+| Item | Figure | Why |
+|---|---|---|
+| OTA settling to 0.1% | 0.42% at tt, 2.11% at ss_cold, 0.15% at ff_hot | the OTAs need more bandwidth at the same margin than their folding nodes allow as drawn; wider switches, a later-closing phase, less compensation and more current were tried |
+| Input-referred noise (stretch) | 23.7 to 24.0 nV/rtHz | over the 20 nV/rtHz stretch figure, which gates nothing |
+| OTA margins at the crossing of ss transistors with low resistors and capacitors | 52.0 and 48.9 deg, boosters 43.8 and 42.5 deg | the fixed output capacitors are MIM, which the low-capacitor corner makes smaller while the transistors are slow (recorded run crossings) |
+| Training-tone step at the switch-over | 13.4 mV at tt | the hand-off buffers freeze part of the ripple of 50 mV training lines |
+| Booster margins on the extracted OTA | read on the OTA's schematic | the extracted OTA is flat, so its booster loops cannot be broken |
+| Floorplan | 0.086 mm2, one row of blocks | each block is symmetric about its own axis, the core is not symmetric about one axis, and it is larger than the plan's 0.05 mm2 |
+| Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
+| OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 1.94 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
+| CI time | see the README | no margin against the plan's 30 minutes on 8 cores |
