@@ -5,11 +5,6 @@ vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 iref vdd_bench iref 10u
 
-* Loosen the relative tolerance from ngspice's 1e-3 to cut the 30 yield
-* samples' CPU time; recorded run offset_reltol compares the two
-.param offset_reltol=2e-3
-.options reltol={offset_reltol}
-
 * Input at mid-supply through the source resistance, with an optional offset and
 * training tones (1.25, 2.5 and 3.75 MHz) that stop when preamble falls
 .param input_offset=0
@@ -34,6 +29,13 @@ vdoc_en doc_en 0 {vdd}
 * The sequencer's clock is held low when it is not used, so it adds no events.
 .param sequencer=0
 .param preamble_fall={100.2n + 96*12.5n + 0.3n}
+
+* Loosen the relative tolerance from ngspice's 1e-3 to cut the 30 yield
+* samples' CPU time; recorded run offset_reltol compares the two. Runs with
+* the sequencer keep 1e-3, because a step rejected after a d_cosim event
+* turns time back, which the Icarus shim refuses.
+.param offset_reltol=2e-3
+.options reltol={sequencer * 1e-3 + (1 - sequencer) * offset_reltol}
 Bsequencer_clock sequencer_clock 0 V = {sequencer} * v(clk)
 vhigh high 0 {vdd}
 vlow low 0 0

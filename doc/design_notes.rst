@@ -346,3 +346,13 @@ The model's canceller set from its loop crossover
    (98 kHz corner) gives only 143 ns, so group_delay catches only a
    canceller left at a corner of several hundred kHz. The preamble-mode
    shape stays open (model_doc_preamble in signoff/pending).
+
+A looser tolerance turned time back under d_cosim
+   The offset bench was moved to reltol 2e-3 to cut the yield samples' CPU
+   time. In the next CI run the offset_acquired run at ss_cold, which has the
+   sequencer's RTL in d_cosim, stopped with "time reversal in Icarus Shim
+   VPI": ngspice rejected a step after a digital event and went back in
+   time, which the Icarus shim does not allow. The looser tolerance now
+   applies only to the runs with the PWL preamble, and the sequencer's runs
+   keep ngspice's 1e-3. Over the 30 yield samples the saving was only 4% in
+   that CI run (8,871 against 9,229 CPU-s).

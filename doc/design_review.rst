@@ -224,9 +224,11 @@ Cases from the review of the first landing
        merged into multi-finger devices, which cuts an extracted channel run
        from 1,094 to 233 CPU-s. With the model bench and the sequencer's
        flow added, CI took 41 minutes and 242 CPU-minutes on 8 cores, so the
-       offset bench alone now runs at reltol 2e-3, which moved four yield
-       samples by 0.03 mV or less and cut their CPU time by 6% to 27%. The
-       time stays open (ci_time in signoff/pending).
+       offset yield samples now run at reltol 2e-3, which moved four of them
+       by 0.03 mV or less and cut their CPU time by 6% to 27% alone, but
+       only 4% over the 30 samples in CI. The runs with the sequencer's RTL
+       keep 1e-3, because d_cosim cannot take a rejected step. The time
+       stays open (ci_time in signoff/pending).
      - Recorded runs offset_preamble_source, offset_reltol, channel_cpu and
        channel_flat; CI time in the README
    * - vcm moves to 1.0 V during reset.

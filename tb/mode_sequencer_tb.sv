@@ -124,6 +124,16 @@ module mode_sequencer_tb;
         gain_strobe = 1'b0;
     endtask
 
+    // Start a count of random length and stop a few cycles into it
+    task automatic start_count(output int hold);
+        int strobe_edge;
+        hold = 20 + $unsigned($random(seed)) % 40;
+        hold_cycles = hold[11:0];
+        wait_edges(4);
+        strobe(STROBE_MIN, strobe_edge);
+        repeat (6 + $unsigned($random(seed)) % 10) @(posedge clk);
+    endtask
+
     task automatic idle_strobe(input int hold, input real width, input string what);
         int strobe_edge;
         hold_cycles = hold[11:0];
@@ -171,11 +181,7 @@ module mode_sequencer_tb;
         // A strobe during a count restarts it
         $display("mode_sequencer_tb: strobes during a count");
         for (int trial = 0; trial < 10; trial++) begin
-            hold = 20 + $unsigned($random(seed)) % 40;
-            hold_cycles = hold[11:0];
-            wait_edges(4);
-            strobe(STROBE_MIN, strobe_edge);
-            repeat (6 + $unsigned($random(seed)) % 10) @(posedge clk);
+            start_count(hold);
             check(preamble === 1'b1, $sformatf("strobe during count %0d: preamble low during the count", trial));
             strobe(STROBE_MIN, strobe_edge);
             check_window(strobe_edge, hold, 1'b1, $sformatf("strobe during count %0d", trial));
@@ -184,11 +190,7 @@ module mode_sequencer_tb;
         // Reset during a count restarts the post-reset count
         $display("mode_sequencer_tb: reset during a count");
         for (int trial = 0; trial < 10; trial++) begin
-            hold = 20 + $unsigned($random(seed)) % 40;
-            hold_cycles = hold[11:0];
-            wait_edges(4);
-            strobe(STROBE_MIN, strobe_edge);
-            repeat (6 + $unsigned($random(seed)) % 10) @(posedge clk);
+            start_count(hold);
             reset_release(hold, $sformatf("reset during count %0d", trial));
         end
 

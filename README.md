@@ -102,10 +102,14 @@ other work.
 sequencer's bench and flow were added; the plan's budget is 30 minutes. On a
 2-core machine the same work would take about 121 minutes, over the
 120-minute limit. The 30 offset samples are 154 of those CPU-minutes, so the
-offset bench now runs at reltol 2e-3 instead of ngspice's 1e-3. On four yield
+yield samples now run at reltol 2e-3 instead of ngspice's 1e-3. On four yield
 samples the offset moved by 0.03 mV or less and the CPU time fell by 6% to
-27%, and with the sequencer's RTL the offset moved by 0.22 mV and the CPU
-time fell by 32% (recorded run offset_reltol, ten runs at once). Every other bench keeps
+27% (recorded run offset_reltol, ten runs at once), but over the 30 samples
+of the next CI run, on 5e83c95, it fell by only 4% (8,871 against 9,229 s).
+That run took 37 minutes 43 seconds and 228 CPU-minutes and failed, because
+with the sequencer's RTL in d_cosim at ss_cold ngspice rejected a step after
+a digital event and the Icarus shim stopped on the time reversal. The runs
+with the sequencer therefore keep reltol 1e-3, and every other bench keeps
 ngspice's default tolerances.
 
 ## Running it
@@ -234,6 +238,11 @@ channel at the same corner and prints cutoff_error_pct. That run is 2.45 us
 long, with the analysis window from 0.45 us, because the fault doc_select
 reruns the whole bench at every corner; at tt its cutoff is 4.42086 MHz
 against the channel bench's 4.42055 MHz.
+
+The model runs about 2,400 times faster than the transistors: in the CI run
+of 6c78173 the model bench's model_speed_ratio was 2,361 to 2,462 over the
+corners, the CPU time a simulated microsecond of the same multitone (0.04 s
+on the model against 94 to 98 s on the transistors, in one run of the bench).
 
 You can run the model alone from a parameter file:
 

@@ -27,7 +27,7 @@ model `model/hybrid_filter_model.sv` for chip simulations.
 | outp, outn | output | held differential output to the ADC (0.5 pF per side), up to 1.0 V peak-to-peak, valid while clk is low |
 | clk | input | 80 MHz sampling clock, 50% duty, CMOS levels |
 | iref | input | 10 uA reference current into the pin |
-| rst | input | active-high reset of the SC biquad, the track-and-hold and the DOC's integrating capacitance |
+| rst | input | active-high reset of the clock phases, the SC biquad and the DOC's integrating capacitance |
 | preamble | input | high for the DOC's wide corner, low for normal mode; drive it from the mode sequencer |
 | doc_en | input | high to close the DOC loop |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -46,9 +46,9 @@ The passband gain is 12 dB, and the group delay in the band is about 80 to
 
 Hold rst high for at least 100 ns after the supply and clk are up, and for
 0.5 us after vdd reaches 90% when rst comes from a power-on reset. While rst
-is high p1 is held, the SC integrators and the track-and-hold are reset, and
-the DOC's integrating capacitance is shorted, so the canceller starts from
-zero offset. Every amplifier's output common mode is within 50 mV of its
+is high p1 is held, so the track-and-hold tracks, the SC integrators are
+reset, and the DOC's integrating capacitance is shorted, so the canceller
+starts from zero offset. Every amplifier's output common mode is within 50 mV of its
 target within 2 us of the supply reaching 90%.
 
 Keep doc_en high in operation. The DOC removes the offset of the front end
@@ -85,9 +85,9 @@ resistors and capacitors). Min and max are over those three corners, and
 typical is tt. The view is transistors: the SC biquad core (and the OTA
 alone in ota_loop) is its extracted layout with capacitance only, every other
 block is schematic with estimated wire loads, and group delay and the model's
-cutoff error come from the model. The offset bench has since moved from
-ngspice's reltol of 1e-3 to 2e-3, which moved four yield samples by 0.03 mV
-or less (recorded run offset_reltol).
+cutoff error come from the model. The offset yield samples have since moved
+from ngspice's reltol of 1e-3 to 2e-3, which moved four of them by 0.03 mV or
+less (recorded run offset_reltol).
 
 | Parameter | Condition | Min | Typ | Max | Limit | Bench, view |
 |---|---|---|---|---|---|---|
