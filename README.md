@@ -110,7 +110,10 @@ That run took 37 minutes 43 seconds and 228 CPU-minutes and failed, because
 with the sequencer's RTL in d_cosim at ss_cold ngspice rejected a step after
 a digital event and the Icarus shim stopped on the time reversal. The runs
 with the sequencer therefore keep reltol 1e-3, and every other bench keeps
-ngspice's default tolerances.
+ngspice's default tolerances. With that, `.ci/run` passed on 410497b in
+36 minutes 10 seconds and 213 CPU-minutes on 8 cores (the signoff spec check
+1599 s, its faults 462 s, the 30 offset samples 7,750 CPU-s from 214 to
+295 s each), which is about 107 minutes on a 2-core machine.
 
 ## Running it
 
