@@ -108,7 +108,7 @@ $(RUNS)/headroom_ota.txt: benches/headroom_ota.sp scripts/headroom_table.py desi
 $(RUNS)/offset_preamble_source.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp
 	-$(RECORD) offset_preamble_source offset tt --at sequencer=0,1 --at input_offset=0.01 --samples 0 -j 2 --out $(BUILD)/runs/offset_preamble_source
 
-# The offset bench's loosened tolerance against ngspice's default, on four yield samples and the sequencer's run
+# The yield samples' loosened tolerance against ngspice's default, on four samples; the sequencer's runs now keep the default
 $(RUNS)/offset_reltol.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp $(EXTRACTED)
 	-$(RECORD) offset_reltol offset tt --at offset_reltol=1e-3,2e-3 --at vdd=1.62 --samples 4 -j 8 --out $(BUILD)/runs/offset_reltol
 	-echo "Offset and ngspice analysis time of each run" >> $@

@@ -119,32 +119,37 @@ def fit_error(frequency, response, fitted, band):
     return float(np.max(np.abs(20 * np.log10(np.abs(ratio))))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
 
 
+def _log_crossing(frequency, magnitude, level, falling, what):
+    """First frequency where magnitude falls (or rises) through level, interpolated on log scales."""
+    if frequency.shape != magnitude.shape or frequency.ndim != 1 or len(frequency) < 2:
+        raise ModelError(f"frequencies and {what} differ in shape or are too short")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise ModelError(f"the {what} holds values that are not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the frequencies do not rise from above zero")
+    above = magnitude > level if falling else magnitude >= level
+    if above[0] != falling:
+        side = "under" if falling else "already over"
+        raise ModelError(f"the {what} is {magnitude[0]:.3g} at {frequency[0]:g} Hz, {side} {level:.3g}")
+    passes = np.nonzero(above[:-1] != above[1:])[0]
+    if len(passes) == 0:
+        raise ModelError(f"the {what} never {'falls' if falling else 'rises'} through {level:.3g}")
+    low = passes[0]
+    if magnitude[low] == 0 or magnitude[low + 1] == 0:
+        raise ModelError(f"the {what} is zero at its crossing")
+    log_f = np.log(frequency[low:low + 2])
+    log_m = np.log(magnitude[low:low + 2])
+    return math.exp(log_f[0] + (math.log(level) - log_m[0]) * (log_f[1] - log_f[0]) / (log_m[1] - log_m[0]))
+
+
 def unity_crossing(frequency, loop):
     """First frequency where |L| falls through 1, log-interpolated, and the sign of the loop.
 
     A loop of positive gain starts as an integrator at -90 deg, so its imaginary
     part at the lowest frequency is negative; a reversed loop starts at +90 deg.
     """
-    frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
-    if frequency.shape != loop.shape or frequency.ndim != 1 or len(frequency) < 2:
-        raise ModelError("frequencies and loop gain differ in shape or are too short")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
-        raise ModelError("the loop gain holds values that are not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ModelError("the frequencies do not rise from above zero")
-    magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise ModelError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, under 1 where it should be high")
-    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
-    if len(falls) == 0:
-        raise ModelError("the loop gain never falls through 1")
-    low = falls[0]
-    if magnitude[low + 1] == 0:
-        raise ModelError("the loop gain drops to zero at its crossing")
-    log_f = np.log(frequency[low:low + 2])
-    log_m = np.log(magnitude[low:low + 2])
-    crossing = math.exp(log_f[0] + (0 - log_m[0]) * (log_f[1] - log_f[0]) / (log_m[1] - log_m[0]))
+    crossing = _log_crossing(np.asarray(frequency, dtype=float), np.abs(loop), 1.0, True, "loop gain")
     if loop[0].imag == 0:
         raise ModelError("the loop's phase at the lowest frequency is 0 or 180 deg, so its sign is unknown")
     return crossing, (1 if loop[0].imag < 0 else -1)
@@ -152,24 +157,8 @@ def unity_crossing(frequency, loop):
 
 def highpass_corner(frequency, closed_over_open):
     """First frequency where the canceller's closed-over-open magnitude rises through -3 dB, log-interpolated."""
-    frequency = np.asarray(frequency, dtype=float)
     magnitude = np.abs(np.asarray(closed_over_open, dtype=complex))
-    if frequency.shape != magnitude.shape or frequency.ndim != 1 or len(frequency) < 2:
-        raise ModelError("frequencies and response differ in shape or are too short")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
-        raise ModelError("the response holds values that are not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ModelError("the frequencies do not rise from above zero")
-    level = 1 / math.sqrt(2)
-    if magnitude[0] >= level:
-        raise ModelError(f"the response is {magnitude[0]:.3g} at {frequency[0]:g} Hz, already above -3 dB")
-    rises = np.nonzero((magnitude[:-1] < level) & (magnitude[1:] >= level))[0]
-    if len(rises) == 0:
-        raise ModelError("the response never rises through -3 dB")
-    low = rises[0]
-    log_f = np.log(frequency[low:low + 2])
-    log_m = np.log(magnitude[low:low + 2])
-    return math.exp(log_f[0] + (math.log(level) - log_m[0]) * (log_f[1] - log_f[0]) / (log_m[1] - log_m[0]))
+    return _log_crossing(np.asarray(frequency, dtype=float), magnitude, 1 / math.sqrt(2), False, "response")
 
 
 def integrator_rate(corner_hz, f0_hz, q):
@@ -178,7 +167,7 @@ def integrator_rate(corner_hz, f0_hz, q):
     The model's canceller is an ideal integrator, while the circuit's loop has a
     finite DC gain and excess phase near its crossover; matching the corner keeps
     the model's high-pass where the circuit's is, which the crossover does not
-    (0.75 against 0.63 MHz in preamble mode).
+    (0.75 against 0.61 MHz in preamble mode at tt).
     """
     if not (corner_hz > 0 and f0_hz > 0 and q > 0):
         raise ModelError("the corner, f0 and Q must be positive")
