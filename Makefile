@@ -64,14 +64,14 @@ SCHEMATIC_VIEW := "schematic (transistors, estimated wire loads)"
 RUNS := doc/runs
 runs: extract $(RUNS)/switch_ron.txt $(RUNS)/headroom_frontend.txt $(RUNS)/headroom_ota.txt \
 	$(RUNS)/ota1_mismatch.txt $(RUNS)/doc_mismatch.txt $(RUNS)/offset_tones.txt \
-	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt $(RUNS)/offset_preamble_source.txt \
-	$(RUNS)/response.txt $(RUNS)/offset_reltol.txt
+	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt \
+	$(RUNS)/response.txt $(RUNS)/offset_samples.txt
 
 $(RUNS)/switch_ron.txt: benches/switch_ron.sp design/sc_biquad.sp design/track_hold.sp
 	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) switch_ron switch_ron ss_cold --schematic --out $(BUILD)/runs/switch_ron
 
 # Whole-channel runs at tt: training tones through preamble, reset released early, CPU time
-$(RUNS)/offset_tones.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp
+$(RUNS)/offset_tones.txt: benches/offset.sp benches/offset_measure.inc design/*.sp
 	-$(RECORD) offset_tones offset tt --at training=0.0125 --samples 0 --out $(BUILD)/runs/offset_tones
 
 $(RUNS)/startup_early.txt: benches/startup.sp design/*.sp
@@ -104,15 +104,11 @@ $(RUNS)/headroom_ota.txt: benches/headroom_ota.sp scripts/headroom_table.py desi
 	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) headroom_ota headroom_ota ss_cold --schematic --out $(BUILD)/runs/headroom_ota
 	-cat $(call HEADROOM_TABLE,headroom_ota) >> $@
 
-# Offset with preamble from the mode sequencer's RTL and from the PWL source that the yield samples use
-$(RUNS)/offset_preamble_source.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp
-	-$(RECORD) offset_preamble_source offset tt --at sequencer=0,1 --at input_offset=0.01 --samples 0 -j 2 --out $(BUILD)/runs/offset_preamble_source
-
-# The yield samples' loosened tolerance against ngspice's default, on four samples; the sequencer's runs now keep the default
-$(RUNS)/offset_reltol.txt: $(BUILD)/rtl/mode_sequencer.vvp benches/offset.sp design/*.sp $(EXTRACTED)
-	-$(RECORD) offset_reltol offset tt --at offset_reltol=1e-3,2e-3 --at vdd=1.62 --samples 4 -j 8 --out $(BUILD)/runs/offset_reltol
-	-echo "Offset and ngspice analysis time of each run" >> $@
-	-for run in $(BUILD)/runs/offset_reltol/spec/offset/*/; do echo "$$(basename $$run): $$(grep -h '^offset_mv' $$run/run.log) mV, $$(grep -h 'Total analysis time' $$run/run.log)"; done >> $@
+# The yield deck's offset and analysis time on four samples
+$(RUNS)/offset_samples.txt: benches/offset.sp benches/offset_measure.inc design/*.sp $(EXTRACTED)
+	-$(RECORD) offset_samples offset tt --at vdd=1.62 --samples 4 -j 4 --out $(BUILD)/runs/offset_samples
+	-echo "Offset, time points and ngspice analysis time of each run" >> $@
+	-for run in $(BUILD)/runs/offset_samples/spec/offset/*/; do echo "$$(basename $$run): $$(grep -h '^offset_mv' $$run/run.log) mV, $$(grep -h 'Accepted timepoints' $$run/run.log), $$(grep -h 'Total analysis time' $$run/run.log)"; done >> $@
 
 # Mismatch runs, 30 fixed seeds at tt and 1.62 V
 $(RUNS)/ota1_mismatch.txt: benches/ota1_offset.sp design/ota_folded_cascode.sp

@@ -154,7 +154,13 @@ Settling slower than the loop crossover predicts
    14 mW, and 1.25 times still left the boosters at 42 deg. On the extracted
    core with its larger output capacitors the error is 0.42% at tt, 2.1% at
    ss_cold and 0.15% at ff_hot (bench ota_settle), so settling stays open
-   (row ota_settling): the OTAs need more bandwidth at the same margin.
+   (row ota_settling). At ss_cold the extracted core's errors fall with a time
+   constant of about 0.9 ns (OTA 1 on p1) and 1.0 ns (OTA 2 on p2) after
+   about 2 ns of slewing, and reach 0.1% only 6.9 and 7.7 ns after the phase
+   opens (scratch run of bench ota_settle with each phase held, 23 December
+   2026). Meeting 0.1% in the 4.8 to 4.9 ns windows needs the whole response
+   1.4 to 1.6 times faster at the same margin, and more current alone cannot
+   give that within the booster margins and the 14 mW.
 
 The drawn OTA's folding nodes
    Extracted, each PMOS folding node of the first drawn OTA carried 142 fF of
@@ -299,12 +305,20 @@ Benches ran ngspice on two threads
    other benches did. Under ``signoff`` the runs of that day's CI already
    held one core each.
 
-The sequencer's events cost nothing over a whole record
-   The offset runs were said to take twice the time points with the mode
-   sequencer in d_cosim, from a 0.15 us window. Over the whole 1.85 us offset
-   record at tt the PWL source and the RTL took 46,565 and 46,612 time points
-   and 273 and 274 CPU-s (recorded run offset_preamble_source): the 80 MHz
-   clock's own edges set the step, not the sequencer's events.
+XSPICE devices cut trtol for the whole circuit
+   The offset runs took twice the time points a microsecond of the channel's,
+   with preamble from the mode sequencer's RTL and from a PWL source alike
+   (46,565 and 46,612 over the 1.85 us record at tt, recorded run
+   offset_preamble_source at commit 410497b). Both decks held the d_cosim
+   sequencer and its bridges, and with any XSPICE device in the circuit
+   ngspice lowers trtol from 7 to 1 for every device ("Reducing trtol to 1
+   for xspice 'A' devices" in each log). The yield samples now run from a
+   deck with no XSPICE device (offset), and the sequencer's runs from their
+   own (offset_sequencer). The first yield sample at tt and 1.62 V fell from
+   26,038 time points and 179 CPU-s, at the reltol of 2e-3 that the samples
+   then ran at, to 14,809 and 102 CPU-s at ngspice's default tolerances, and
+   its offset moved from -4.083 to -4.104 mV (scratch runs of 23 December
+   2026, three at once).
 
 A script edited while it ran
    bash reads a script as it goes, so an edit to ``scripts/record_run.sh``
@@ -352,7 +366,8 @@ A looser tolerance turned time back under d_cosim
    time. In the next CI run the offset_acquired run at ss_cold, which has the
    sequencer's RTL in d_cosim, stopped with "time reversal in Icarus Shim
    VPI": ngspice rejected a step after a digital event and went back in
-   time, which the Icarus shim does not allow. The looser tolerance now
-   applies only to the runs with the PWL preamble, and the sequencer's runs
-   keep ngspice's 1e-3. Over the 30 yield samples the saving was only 4% in
-   that CI run (8,871 against 9,229 CPU-s).
+   time, which the Icarus shim does not allow. The looser tolerance was then
+   applied only to the runs with the PWL preamble, and the sequencer's runs
+   kept ngspice's 1e-3. Over the 30 yield samples the saving was only 4% in
+   that CI run (8,871 against 9,229 CPU-s), so once the yield deck lost its
+   XSPICE devices every bench went back to ngspice's default tolerances.

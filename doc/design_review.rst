@@ -217,20 +217,18 @@ Cases from the review of the first landing
      - Serious
      - The 30 offset_yield samples take preamble from a PWL source through
        the kit buffer with the mode sequencer's timing, and the offset_acquired
-       runs keep the sequencer's RTL in Icarus at every corner. The two agree
-       within 0.012 mV at tt, but over the whole 1.85 us record they also took
-       the same time points (46,565 against 46,612) and CPU time (273 against
-       274 s), so this saves nothing here. The extracted core's fingers are
-       merged into multi-finger devices, which cuts an extracted channel run
-       from 1,094 to 233 CPU-s. With the model bench and the sequencer's
-       flow added, CI took 41 minutes and 242 CPU-minutes on 8 cores, so the
-       offset yield samples now run at reltol 2e-3, which moved four of them
-       by 0.03 mV or less and cut their CPU time by 6% to 27% alone, but
-       only 4% over the 30 samples in CI. The runs with the sequencer's RTL
-       keep 1e-3, because d_cosim cannot take a rejected step. The time
-       stays open (ci_time in signoff/pending).
-     - Recorded runs offset_preamble_source, offset_reltol, channel_cpu and
-       channel_flat; CI time in the README
+       runs keep the sequencer's RTL in Icarus at every corner. The two
+       first took the same time points, because both decks held the
+       sequencer's XSPICE devices, which make ngspice cut trtol from 7 to 1
+       for the whole circuit. The yield samples now run from a deck with no
+       XSPICE device, at half the time points and about a third of the CPU
+       time, with the offsets moved by 0.05 mV or less. The extracted core's
+       fingers are merged into multi-finger devices, which cuts an extracted
+       channel run from 1,094 to 233 CPU-s. Every bench keeps ngspice's
+       default tolerances. The time stays open until a CI run shows it
+       (ci_time in signoff/pending).
+     - Recorded runs offset_samples, channel_cpu and channel_flat; CI time
+       in the README
    * - vcm moves to 1.0 V during reset.
      - Minor
      - The reset ties each OTA's outputs to its own CMFB control node instead

@@ -30,8 +30,8 @@ signoff/sc_biquad.toml`, as `make test` makes them). The view is transistors
 throughout, but for the group delay and the model's cutoff error, which come
 from the model. The SC biquad core is simulated from its extracted layout
 (capacitance only, parallel fingers merged) in every bench that holds it
-(channel, offset, startup, ota_settle, sc_tones), and the lone OTA from its own
-extracted layout in ota_loop; the run logs show the 1,478 wiring capacitors
+(channel, offset, offset_sequencer, startup, ota_settle, sc_tones), and the
+lone OTA from its own extracted layout in ota_loop; the run logs show the 1,478 wiring capacitors
 and 452 MIM units of the core in each of those decks. Every other block is
 schematic with estimated wire loads. The booster margins are read on the
 OTA's schematic, because the extracted OTA is flat and its booster loops
@@ -86,8 +86,8 @@ other work.
 |---|---|---|---|
 | channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`) | |
 | channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`) | |
-| offset, yield sample (1.85 us, PWL preamble) | 30 samples at 1.62 V | 238 to 426 s, 9,229 s in all, at reltol 1e-3 | 46,014 to 46,225 |
-| offset with the sequencer's RTL (1.85 us) | 3 | 353 to 396 s at reltol 1e-3 | 46,566 |
+| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 102 to 130 s, 3,377 s in all (`signoff sim` of the 30 samples, eight at once, 23 December 2026) | 14,629 to 15,036 |
+| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 225 s at tt (`signoff sim`, alone) | 34,205 |
 | model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 270 to 285 s, of which the transistor channel 231 to 241 s and the model 3 to 4 s | |
 | startup (3.5 us) | 3 | 222 to 313 s | |
 | ota_settle (two 0.55 us transients) | 3 | 99 to 108 s | |
@@ -101,19 +101,19 @@ other work.
 24 to 31 minutes and 160 to 203 CPU-minutes before the model and the
 sequencer's bench and flow were added; the plan's budget is 30 minutes. On a
 2-core machine the same work would take about 121 minutes, over the
-120-minute limit. The 30 offset samples are 154 of those CPU-minutes, so the
-yield samples now run at reltol 2e-3 instead of ngspice's 1e-3. On four yield
-samples the offset moved by 0.03 mV or less and the CPU time fell by 6% to
-27% (recorded run offset_reltol, ten runs at once), but over the 30 samples
-of the next CI run, on 5e83c95, it fell by only 4% (8,871 against 9,229 s).
-That run took 37 minutes 43 seconds and 228 CPU-minutes and failed, because
-with the sequencer's RTL in d_cosim at ss_cold ngspice rejected a step after
-a digital event and the Icarus shim stopped on the time reversal. The runs
-with the sequencer therefore keep reltol 1e-3, and every other bench keeps
-ngspice's default tolerances. With that, `.ci/run` passed on 410497b in
-36 minutes 10 seconds and 213 CPU-minutes on 8 cores (the signoff spec check
-1599 s, its faults 462 s, the 30 offset samples 7,750 CPU-s from 214 to
-295 s each), which is about 107 minutes on a 2-core machine.
+120-minute limit. The 30 offset samples were 154 of those CPU-minutes, and
+a looser reltol of 2e-3 saved only 4% of them. The samples then held the
+sequencer's d_cosim devices with their clock held low, and with any XSPICE
+device in a circuit ngspice cuts trtol from 7 to 1 for the whole circuit.
+The yield samples now run from the deck offset, which has no XSPICE device,
+and the sequencer's runs from offset_sequencer, both at ngspice's default
+tolerances. That halves the time points of a sample and cuts its CPU time
+from 305 to 329 s to 109 to 118 s, with the offsets of four samples moved by
+0.05 mV or less (recorded run offset_samples, against recorded run
+offset_reltol of commit 410497b). Before that, `.ci/run` passed on 410497b in 36 minutes 10 seconds
+and 213 CPU-minutes on 8 cores (the signoff spec check 1599 s, its faults
+462 s, the 30 offset samples 7,750 CPU-s), about 107 minutes on a 2-core
+machine.
 
 ## Running it
 

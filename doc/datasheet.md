@@ -85,9 +85,7 @@ resistors and capacitors). Min and max are over those three corners, and
 typical is tt. The view is transistors: the SC biquad core (and the OTA
 alone in ota_loop) is its extracted layout with capacitance only, every other
 block is schematic with estimated wire loads, and group delay and the model's
-cutoff error come from the model. The offset yield samples have since moved
-from ngspice's reltol of 1e-3 to 2e-3, which moved four of them by 0.03 mV or
-less (recorded run offset_reltol).
+cutoff error come from the model.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Bench, view |
 |---|---|---|---|---|---|---|
