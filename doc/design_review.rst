@@ -92,10 +92,11 @@ Cases from the review of the plan
    * - CI run time.
      - Serious
      - Offset record of 1.85 us, faults aimed at the doc bench, whole-channel
-       transient timed. Met on the first machine (23 minutes); missed on
-       the slower machine of 22 December 2026 (74 minutes).
-     - Recorded run channel_cpu; CI's own time in the README; open item
-       ci_time in signoff/pending
+       transient timed. Met on the first machine (23 minutes), missed on
+       the slower machine of 22 December 2026 (74 minutes), and met again
+       after the drawn core, the model and the flow were added (23.5 minutes
+       on 8 cores, CI run of commit 238e046).
+     - Recorded run channel_cpu; CI's own time in the README
    * - The canceller's correction range.
      - Minor
      - 50 uA of steering gives 0.47 V of range at the biquad output. At
@@ -225,8 +226,8 @@ Cases from the review of the first landing
        time, with the offsets moved by 0.05 mV or less. The extracted core's
        fingers are merged into multi-finger devices, which cuts an extracted
        channel run from 1,094 to 233 CPU-s. Every bench keeps ngspice's
-       default tolerances. The time stays open until a CI run shows it
-       (ci_time in signoff/pending).
+       default tolerances. CI then took 23.5 minutes and 127 CPU-minutes on
+       8 cores (CI run of commit 238e046).
      - Recorded runs offset_samples, channel_cpu and channel_flat; CI time
        in the README
    * - vcm moves to 1.0 V during reset.

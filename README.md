@@ -25,7 +25,7 @@ and a narrow one in normal mode.
 ## Results
 
 Every figure below comes from the CI run of 23 December 2026 on commit
-6c78173 (`signoff run signoff/hybrid_filter.toml` and `signoff run
+238e046 (`signoff run signoff/hybrid_filter.toml` and `signoff run
 signoff/sc_biquad.toml`, as `make test` makes them). The view is transistors
 throughout, but for the group delay and the model's cutoff error, which come
 from the model. The SC biquad core is simulated from its extracted layout
@@ -48,7 +48,7 @@ the other blocks have no layout.
 | Gain at 1 MHz | 11.5 to 12.5 dB at tt, 11 to 13 dB | 12.05 dB | 12.02 dB | 12.14 dB | channel | extracted |
 | Power | 14 mW at tt | 11.40 mW | | | channel | extracted |
 | Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 29 of 30 (sigma 5.8 mV) | | | offset | extracted |
-| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.58 mV | 0.14 mV | -1.71 mV | offset | extracted |
+| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.58 mV | 0.14 mV | -1.71 mV | offset_sequencer | extracted |
 | DOC corner, normal mode | 20 kHz or less | 11.5 kHz | 11.0 kHz | 11.9 kHz | doc | none |
 | DOC corner, preamble mode | 0.5 MHz or more | 0.614 MHz | 0.593 MHz | 0.617 MHz | doc | none |
 | DOC peaking | 1 dB or less | 0.71 dB | 0.75 dB | 0.66 dB | doc | none |
@@ -76,44 +76,44 @@ count_short. OTA settling and the remaining open figures stand in
 
 ### CPU time
 
-CPU time of each long bench in the CI run of 6c78173, which ran eight
+CPU time of each long bench in the CI run of 238e046, which ran eight
 simulations at once on the 8 cores of the machine of 23 December 2026
 (ngspice's total analysis time, one thread a run, over the corners or
-samples). The channel figures are recorded runs, each run alone beside
-other work.
+samples). The channel bench prints no CPU time, so its figures are recorded
+runs, each run alone beside other work.
 
 | Bench | Runs in `signoff run` | CPU time | Time points |
 |---|---|---|---|
 | channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`) | |
 | channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`) | |
-| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 102 to 130 s, 3,377 s in all (`signoff sim` of the 30 samples, eight at once, 23 December 2026) | 14,629 to 15,036 |
-| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 225 s at tt (`signoff sim`, alone) | 34,205 |
-| model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 270 to 285 s, of which the transistor channel 231 to 241 s and the model 3 to 4 s | |
-| startup (3.5 us) | 3 | 222 to 313 s | |
-| ota_settle (two 0.55 us transients) | 3 | 99 to 108 s | |
-| sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 68 s | 14,139 to 16,167 |
-| sequencer_flow (stock OpenROAD flow on two threads) | 1 | 91 s, 78 s of wall time | |
+| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 102 to 156 s, 3,507 s in all | 14,629 to 15,036 |
+| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 256 to 266 s | 33,805 to 34,960 |
+| model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 206 to 211 s, of which the transistor channel 167 to 173 s and the model 3 s | |
+| startup (3.5 us) | 3 | 171 to 205 s | 21,295 to 23,021 |
+| ota_settle (two 0.55 us transients) | 3 | 77 to 88 s | 29,043 to 30,678 |
+| sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 53 to 60 s | 11,266 to 12,546 |
+| sequencer_flow (stock OpenROAD flow on two threads) | 1 | 86 s, 75 s of wall time | |
 | sequencer (Icarus and Verilator) | 1, and 1 under the fault count_short | under 20 s, most of it Verilator's build | |
 | doc, ota_loop, opamp_loop, noise | 3 each | under 10 s each | |
 
-`.ci/run` took 41 minutes 7 seconds of wall time and 242 CPU-minutes on
-8 cores on 6c78173 (the signoff spec check 1917 s, its faults 443 s), against
-24 to 31 minutes and 160 to 203 CPU-minutes before the model and the
-sequencer's bench and flow were added; the plan's budget is 30 minutes. On a
-2-core machine the same work would take about 121 minutes, over the
-120-minute limit. The 30 offset samples were 154 of those CPU-minutes, and
-a looser reltol of 2e-3 saved only 4% of them. The samples then held the
-sequencer's d_cosim devices with their clock held low, and with any XSPICE
-device in a circuit ngspice cuts trtol from 7 to 1 for the whole circuit.
-The yield samples now run from the deck offset, which has no XSPICE device,
-and the sequencer's runs from offset_sequencer, both at ngspice's default
-tolerances. That halves the time points of a sample and cuts its CPU time
-from 305 to 329 s to 109 to 118 s, with the offsets of four samples moved by
-0.05 mV or less (recorded run offset_samples, against recorded run
-offset_reltol of commit 410497b). Before that, `.ci/run` passed on 410497b in 36 minutes 10 seconds
-and 213 CPU-minutes on 8 cores (the signoff spec check 1599 s, its faults
-462 s, the 30 offset samples 7,750 CPU-s), about 107 minutes on a 2-core
-machine.
+`.ci/run` took 23 minutes 29 seconds of wall time and 127 CPU-minutes on
+8 cores on 238e046 (the signoff spec check 955 s, its faults 363 s), inside
+the plan's 30 minutes. On a 2-core machine the same work would take about
+65 minutes, an estimate from the CPU time that was not run there. The
+machine of 22 December 2026 ran a channel transient 2.1 times slower, and
+on 2 cores of that speed the run would pass the 120-minute limit.
+
+The offset yield samples set that time. Up to commit 410497b their deck also
+held the mode sequencer's d_cosim devices, with their clock held low, and
+with any XSPICE device in a circuit ngspice cuts trtol from 7 to 1 for the
+whole circuit. `.ci/run` then took 36 minutes 10 seconds and 213 CPU-minutes
+(the 30 samples 7,750 CPU-s), and 41 minutes on 6c78173, before a reltol of
+2e-3 on the samples saved 4% of their time. The yield samples now run from
+the deck offset, which has no XSPICE device, and the sequencer's runs from
+offset_sequencer, both at ngspice's default tolerances. That halves the time
+points of a sample, and the offsets of four samples moved by 0.05 mV or less
+(recorded run offset_samples, against recorded run offset_reltol of commit
+410497b).
 
 ## Running it
 
@@ -242,10 +242,11 @@ long, with the analysis window from 0.45 us, because the fault doc_select
 reruns the whole bench at every corner; at tt its cutoff is 4.42086 MHz
 against the channel bench's 4.42055 MHz.
 
-The model runs about 2,400 times faster than the transistors: in the CI run
-of 6c78173 the model bench's model_speed_ratio was 2,361 to 2,462 over the
-corners, the CPU time a simulated microsecond of the same multitone (0.04 s
-on the model against 94 to 98 s on the transistors, in one run of the bench).
+The model runs about 3,000 times faster than the transistors: in the CI run
+of 238e046 the model bench's model_speed_ratio was 2,953 to 3,186 over the
+corners, the CPU time a simulated microsecond of the same multitone (0.022
+to 0.023 s on the model against 68 to 71 s on the transistors, in one run of
+the bench).
 
 You can run the model alone from a parameter file:
 

@@ -77,7 +77,7 @@ with 0.64 ns of hold slack at the slow corner and 0.16 ns at the fast corner
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 6c78173 (`signoff run
+Every figure comes from the CI run of commit 238e046 (`signoff run
 signoff/hybrid_filter.toml` and `signoff run signoff/sc_biquad.toml`, made by
 `make test` in `.ci/run`) at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low
@@ -98,7 +98,7 @@ cutoff error come from the model.
 | Model cutoff error against the transistors | same corner | 0.62% | 0.66% | 0.85% | 5% | model and channel |
 | Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 29 of 30 | | 29 of 30 | offset, extracted core |
 | Output offset sigma | 30 samples at tt and 1.62 V | | 5.8 mV | | reported | offset, extracted core |
-| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.71 mV | -0.58 mV | 0.14 mV | 15 mV | offset, extracted core |
+| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.71 mV | -0.58 mV | 0.14 mV | 15 mV | offset_sequencer, extracted core |
 | DOC corner, normal mode | | 10.99 kHz | 11.48 kHz | 11.91 kHz | 20 kHz or less | doc, schematic |
 | DOC corner, preamble mode | | 0.593 MHz | 0.614 MHz | 0.617 MHz | 0.5 MHz or more | doc, schematic |
 | DOC peaking | either mode | 0.66 dB | 0.71 dB | 0.75 dB | 1 dB or less | doc, schematic |
@@ -116,9 +116,9 @@ transient. The sequencer passes its testbench (393 checks in Icarus and in
 Verilator) and its reset test with no failure and no unknown output, and
 routes with no violation (bench sequencer and sequencer_flow).
 
-The model runs about 2,400 times faster than the transistors per simulated
-microsecond (model_speed_ratio of the model bench in the same CI run, 0.04
-against 94 to 98 CPU-s, eight simulations at once).
+The model runs about 3,000 times faster than the transistors per simulated
+microsecond (model_speed_ratio of the model bench in the same CI run, 0.022
+to 0.023 against 68 to 71 CPU-s, eight simulations at once).
 
 ## Curves
 
