@@ -25,7 +25,7 @@ vdoc_en doc_en 0 {vdd}
 * Preamble for 96 cycles (1.2 us) after reset, falling on the 97th rising
 * clock edge. A PWL source stands in for the mode sequencer, because any
 * XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit,
-* which takes 2.5 times the CPU time. offset_sequencer.sp runs the RTL.
+* which more than doubles the CPU time. offset_sequencer.sp runs the RTL.
 .param preamble_fall={100.2n + 96*12.5n + 0.3n}
 vpreamble preamble_logic 0 pwl(0 {vdd} {preamble_fall} {vdd} {preamble_fall + 0.1n} 0)
 xpreamble preamble_logic 0 0 vdd_bench vdd_bench preamble sky130_fd_sc_hd__buf_2

@@ -333,8 +333,9 @@ CPU time on a slower machine
    74 minutes. KLU in place of Sparse 1.3 saved 8% on a 0.4 us channel run and
    Gear integration cost 28% more (scratch runs, same day); the matrix load,
    that is the BSIM4 evaluation, is 73% of the time. On such a machine with
-   only 2 cores, the 127 CPU-minutes of the CI run of commit 238e046 would
-   take about 130 minutes, over the 120-minute limit.
+   only 2 cores, the CI run of commit 92d531e, which took 66 minutes on two
+   cores of the machine of 23 December 2026, would take about 140 minutes,
+   over the 120-minute limit.
 
 The sequencer released reset on different edges
    Every flop of the first mode sequencer took rst_n directly, so a release

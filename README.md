@@ -98,8 +98,9 @@ runs, each run alone beside other work.
 
 `.ci/run` took 23 minutes 29 seconds of wall time and 127 CPU-minutes on
 8 cores on 238e046 (the signoff spec check 955 s, its faults 363 s), inside
-the plan's 30 minutes. On a 2-core machine the same work would take about
-65 minutes, an estimate from the CPU time that was not run there. The
+the plan's 30 minutes. Held to two of the same cores (`taskset -c 0,1`, so
+that `signoff` ran two simulations at once), `.ci/run` on 92d531e passed in
+66 minutes 21 seconds and 121 CPU-minutes with the same figures. The
 machine of 22 December 2026 ran a channel transient 2.1 times slower, and
 on 2 cores of that speed the run would pass the 120-minute limit.
 
