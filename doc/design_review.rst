@@ -222,8 +222,8 @@ Cases from the review of the first landing
        first took the same time points, because both decks held the
        sequencer's XSPICE devices, which make ngspice cut trtol from 7 to 1
        for the whole circuit. The yield samples now run from a deck with no
-       XSPICE device, at half the time points and about a third of the CPU
-       time, with the offsets moved by 0.05 mV or less. The extracted core's
+       XSPICE device, at about a third of the time points and CPU time,
+       with the offsets moved by 0.05 mV or less. The extracted core's
        fingers are merged into multi-finger devices, which cuts an extracted
        channel run from 1,094 to 233 CPU-s. Every bench keeps ngspice's
        default tolerances. CI then took 23.5 minutes and 127 CPU-minutes on

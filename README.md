@@ -111,10 +111,10 @@ whole circuit. `.ci/run` then took 36 minutes 10 seconds and 213 CPU-minutes
 (the 30 samples 7,750 CPU-s), and 41 minutes on 6c78173, before a reltol of
 2e-3 on the samples saved 4% of their time. The yield samples now run from
 the deck offset, which has no XSPICE device, and the sequencer's runs from
-offset_sequencer, both at ngspice's default tolerances. That halves the time
-points of a sample, and the offsets of four samples moved by 0.05 mV or less
-(recorded run offset_samples, against recorded run offset_reltol of commit
-410497b).
+offset_sequencer, both at ngspice's default tolerances. That cuts a
+sample's time points and CPU time to about a third, and the offsets of four
+samples moved by 0.05 mV or less (recorded run offset_samples, against
+recorded run offset_reltol of commit 410497b).
 
 ## Running it
 
