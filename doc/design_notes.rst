@@ -162,6 +162,46 @@ Settling slower than the loop crossover predicts
    1.4 to 1.6 times faster at the same margin, and more current alone cannot
    give that within the booster margins and the 14 mW.
 
+Settling held back by the boosters and by gm per milliwatt
+   A fourth attempt searched the drawn OTA's own freedom: scratch runs of
+   bench ota_settle at ss_cold on the extracted core with its netlist edited
+   (34 configurations, each phase held in turn, 23 December 2026); each
+   figure is the worst of OTA 1 and 2 in p1 and p2 unless one is named.
+
+   * The settling is linear: with the tone at 0.15 instead of 0.5 the worst
+     error stays 0.59% against 0.50% (main branch at 1.5 times, below), so
+     slewing does not set it.
+   * OTA 2's loop, taken in the extracted core with the phases frozen in p2
+     and a probe at its input gates, crosses over at 316 MHz with 92 deg;
+     bench ota_loop gives 421 MHz and 59 deg on lighter loads, since the
+     drawn core puts about 290 fF of wiring on each virtual ground and 350 to
+     420 fF on each output. A charge step into that frozen loop rings at
+     about 530 MHz with a damping ratio near 0.35, where the boosters' loops
+     cross over (377 to 548 MHz, 46.5 deg in bench ota_loop). With 200 fF on
+     each cascode gate the step decays without ringing.
+   * The main branch at 1.5 times (m=1.5 on tail, pair, folding sources,
+     cascodes and sinks; boosters as drawn) with 24 and 6 output units gives
+     0.50% (OTA 2 in p2) and 0.39% (OTA 2 in p1); OTA 2 at twice gives 0.26%.
+     By the supply currents, 1.5 times costs about 2.5 mW, which would take
+     the power at tt to about 13.9 mW.
+   * On top of that, 100 to 500 fF on the PMOS or NMOS cascode gates of one
+     or both OTAs, 1.5 or 2 times the PMOS boosters' current and 20 to 32 and
+     4 to 10 output units gave at best 0.21% (300 fF on the NMOS and 200 fF
+     on the PMOS cascode gates): slowing the PMOS cascodes' boosters settles
+     OTA 2 (0.08% in p1) but leaves a slow tail in OTA 1 in p1 (0.21%), and
+     capacitance on the NMOS cascode gates alone changes little. Read 0.3 ns
+     later, as a clock generator with a faster late phase would allow, the
+     best worst case is still 0.16%.
+   * Cutting 60% of the drawn wiring to vss on the virtual grounds, outputs
+     and right plates takes the worst error only from 2.11% to 1.70% as
+     drawn, and from 0.50% to 0.43% at 1.5 times.
+
+   The row needs an OTA that gives more gm per milliwatt than a folded
+   cascode, whose folding branch draws the tail current a second time, and
+   boosters whose loops settle clear of the main loop in both directions.
+   That is a new OTA and a new drawing, so ota_settling stays open with its
+   figures from the CI run of 238e046 (0.42%, 2.11% and 0.15%).
+
 The drawn OTA's folding nodes
    Extracted, each PMOS folding node of the first drawn OTA carried 142 fF of
    wiring on top of about 300 fF of devices, so the non-dominant pole fell and
