@@ -165,7 +165,7 @@ Settling slower than the loop crossover predicts
 Settling held back by the boosters and by gm per milliwatt
    A fourth attempt searched the drawn OTA's own freedom: scratch runs of
    bench ota_settle at ss_cold on the extracted core with its netlist edited
-   (34 configurations, each phase held in turn, 23 December 2026); each
+   (38 configurations, each phase held in turn, 23 December 2026); each
    figure is the worst of OTA 1 and 2 in p1 and p2 unless one is named.
 
    * The settling is linear: with the tone at 0.15 instead of 0.5 the worst
@@ -192,6 +192,11 @@ Settling held back by the boosters and by gm per milliwatt
      capacitance on the NMOS cascode gates alone changes little. Read 0.3 ns
      later, as a clock generator with a faster late phase would allow, the
      best worst case is still 0.16%.
+   * At the drawn power, a tail and pair at 1.5 times with the folding
+     sources as drawn and the sinks cut to 0.54 times (the cascodes then
+     carry 0.2 mA instead of 0.37 mA) gave 0.87 to 1.1% with 24 and 6 output
+     units, and 0.39% with 200 fF on every cascode gate: the cascodes' lower
+     gm brings the folding poles down.
    * Cutting 60% of the drawn wiring to vss on the virtual grounds, outputs
      and right plates takes the worst error only from 2.11% to 1.70% as
      drawn, and from 0.50% to 0.43% at 1.5 times.
