@@ -213,8 +213,9 @@ Cases from the review of the first landing
        current met it but broke the booster margins and the power, so it was
        dropped. On the extracted core the error is 0.42% at tt, 2.1% at
        ss_cold and 0.15% at ff_hot. A fourth attempt on the extracted core
-       (38 configurations of current, tail share, cascode-gate capacitance, booster
-       current, output units and wiring) reached at best 0.21% at ss_cold:
+       (38 configurations of current, tail share, cascode-gate
+       capacitance, booster current, output units and wiring) reached at
+       best 0.21% at ss_cold:
        the boosters' loops ring near 530 MHz and the folded cascode gives too
        little gm per milliwatt, so the fix is a new OTA and a new drawing.
      - Row ota_settling; open item in signoff/pending
