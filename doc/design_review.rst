@@ -215,9 +215,9 @@ Cases from the review of the first landing
        ss_cold and 0.15% at ff_hot. A fourth attempt on the extracted core
        (38 configurations of current, tail share, cascode-gate
        capacitance, booster current, output units and wiring) reached at
-       best 0.21% at ss_cold:
-       the boosters' loops ring near 530 MHz and the folded cascode gives too
-       little gm per milliwatt, so the fix is a new OTA and a new drawing.
+       best 0.21% at ss_cold: the boosters' loops ring near 530 MHz and the
+       folded cascode gives too little gm per milliwatt, so the fix is a new
+       OTA and a new drawing.
      - Row ota_settling; open item in signoff/pending
    * - CI takes 62 to 74 minutes on 8 cores and would pass 120 minutes on 2.
      - Serious

@@ -76,7 +76,7 @@ count_short. OTA settling and the remaining open figures stand in
 
 ### CPU time
 
-CPU time of each long bench in the CI run of 238e046, which ran eight
+CPU time of each long bench in the CI run of 0dfdb81, which ran eight
 simulations at once on the 8 cores of the machine of 23 December 2026
 (ngspice's total analysis time, one thread a run, over the corners or
 samples). The channel bench prints no CPU time, so its figures are recorded
@@ -86,20 +86,22 @@ runs, each run alone beside other work.
 |---|---|---|---|
 | channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`) | |
 | channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`) | |
-| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 102 to 156 s, 3,507 s in all | 14,629 to 15,036 |
-| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 256 to 266 s | 33,805 to 34,960 |
-| model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 206 to 211 s, of which the transistor channel 167 to 173 s and the model 3 s | |
-| startup (3.5 us) | 3 | 171 to 205 s | 21,295 to 23,021 |
-| ota_settle (two 0.55 us transients) | 3 | 77 to 88 s | 29,043 to 30,678 |
-| sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 53 to 60 s | 11,266 to 12,546 |
-| sequencer_flow (stock OpenROAD flow on two threads) | 1 | 86 s, 75 s of wall time | |
+| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 101 to 121 s, 3,326 s in all | 14,629 to 15,036 |
+| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 259 to 301 s | 33,805 to 34,960 |
+| model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 196 to 209 s, of which the transistor channel 172 to 180 s and the model 3 s | |
+| startup (3.5 us) | 3 | 160 to 189 s | 21,295 to 23,021 |
+| ota_settle (two 0.55 us transients) | 3 | 89 to 93 s | 29,043 to 30,678 |
+| sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 64 to 69 s | 11,266 to 12,546 |
+| sequencer_flow (stock OpenROAD flow on two threads) | 1 | 89 s, 76 s of wall time | |
 | sequencer (Icarus and Verilator) | 1, and 1 under the fault count_short | under 20 s, most of it Verilator's build | |
 | doc, ota_loop, opamp_loop, noise | 3 each | under 10 s each | |
 
-`.ci/run` took 23 minutes 29 seconds of wall time and 127 CPU-minutes on
-8 cores on 238e046 (the signoff spec check 955 s, its faults 363 s), inside
-the plan's 30 minutes. Held to two of the same cores (`taskset -c 0,1`, so
-that `signoff` ran two simulations at once), `.ci/run` on 92d531e passed in
+`.ci/run` took 24 minutes 15 seconds of wall time on 8 cores on 0dfdb81
+(the signoff spec check 946 s, its faults 407 s), inside the plan's 30
+minutes; its CPU time was not taken. On 238e046 it took 23 minutes 29
+seconds and 127 CPU-minutes (spec 955 s, faults 363 s). Held to two of the
+same cores (`taskset -c 0,1`, so that `signoff` ran two simulations at
+once), `.ci/run` on 92d531e passed in
 66 minutes 21 seconds and 121 CPU-minutes with the same figures. The
 machine of 22 December 2026 ran a channel transient 2.1 times slower, and
 on 2 cores of that speed the run would pass the 120-minute limit.

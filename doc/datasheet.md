@@ -160,7 +160,7 @@ These stand in `signoff/pending` and are printed by every CI run.
 
 | Item | Figure | Why |
 |---|---|---|
-| OTA settling to 0.1% | 0.42% at tt, 2.11% at ss_cold, 0.15% at ff_hot | the response is linear but the boosters' loops ring near 530 MHz, and the folded cascode gives too little gm per milliwatt: wider switches, a later-closing phase, less compensation, more current and capacitance on the cascode gates reached at best 0.21% at ss_cold in scratch runs on the extracted core, at about 13.9 mW, so the row needs a new OTA and a new drawing |
+| OTA settling to 0.1% | 0.42% at tt, 2.11% at ss_cold, 0.15% at ff_hot | the response is linear but the boosters' loops ring near 530 MHz, and the folded cascode gives too little gm per milliwatt: wider switches, a later-closing phase, less compensation, more current and capacitance on the cascode gates reached at best 0.21% at ss_cold in scratch runs on the extracted core, at about 13.9 mW estimated from the supply currents, so the row needs a new OTA and a new drawing |
 | Input-referred noise (stretch) | 23.7 to 24.0 nV/rtHz | over the 20 nV/rtHz stretch figure, which gates nothing |
 | OTA margins at the crossing of ss transistors with low resistors and capacitors | 52.0 and 48.9 deg, boosters 43.8 and 42.5 deg | the fixed output capacitors are MIM, which the low-capacitor corner makes smaller while the transistors are slow (recorded run crossings) |
 | Training-tone step at the switch-over | 13.4 mV at tt | the hand-off buffers freeze part of the ripple of 50 mV training lines |
