@@ -98,25 +98,8 @@ runs, each run alone beside other work.
 
 `.ci/run` took 24 minutes 15 seconds of wall time on 8 cores on 0dfdb81
 (the signoff spec check 946 s, its faults 407 s), inside the plan's 30
-minutes; its CPU time was not taken. On 238e046 it took 23 minutes 29
-seconds and 127 CPU-minutes (spec 955 s, faults 363 s). Held to two of the
-same cores (`taskset -c 0,1`, so that `signoff` ran two simulations at
-once), `.ci/run` on 92d531e passed in
-66 minutes 21 seconds and 121 CPU-minutes with the same figures. The
-machine of 22 December 2026 ran a channel transient 2.1 times slower, and
-on 2 cores of that speed the run would pass the 120-minute limit.
-
-The offset yield samples set that time. Up to commit 410497b their deck also
-held the mode sequencer's d_cosim devices, with their clock held low, and
-with any XSPICE device in a circuit ngspice cuts trtol from 7 to 1 for the
-whole circuit. `.ci/run` then took 36 minutes 10 seconds and 213 CPU-minutes
-(the 30 samples 7,750 CPU-s), and 41 minutes on 6c78173, before a reltol of
-2e-3 on the samples saved 4% of their time. The yield samples now run from
-the deck offset, which has no XSPICE device, and the sequencer's runs from
-offset_sequencer, both at ngspice's default tolerances. That cuts a
-sample's time points and CPU time to about a third, and the offsets of four
-samples moved by 0.05 mV or less (recorded run offset_samples, against
-recorded run offset_reltol of commit 410497b).
+minutes. Earlier CI times, and the two-core run, are in the design notes
+(CI time).
 
 ## Running it
 
