@@ -4,7 +4,7 @@ CONFIG := signoff/hybrid_filter.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract channel test unit signoff bench runs crossings datasheet clean
+.PHONY: all rtl layout extract channel test unit signoff bench runs linearity offset_outlier crossings datasheet clean
 
 all: rtl
 
@@ -65,7 +65,7 @@ RUNS := doc/runs
 runs: extract $(RUNS)/switch_ron.txt $(RUNS)/headroom_frontend.txt $(RUNS)/headroom_ota.txt \
 	$(RUNS)/ota1_mismatch.txt $(RUNS)/doc_mismatch.txt $(RUNS)/offset_tones.txt \
 	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt \
-	$(RUNS)/response.txt $(RUNS)/offset_samples.txt
+	$(RUNS)/response.txt $(RUNS)/offset_samples.txt $(RUNS)/linearity.txt $(RUNS)/offset_outlier.txt
 
 $(RUNS)/switch_ron.txt: benches/switch_ron.sp design/sc_biquad.sp design/track_hold.sp
 	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) switch_ron switch_ron ss_cold --schematic --out $(BUILD)/runs/switch_ron
@@ -109,6 +109,23 @@ $(RUNS)/offset_samples.txt: benches/offset.sp benches/offset_measure.inc design/
 	-$(RECORD) offset_samples offset tt --at vdd=1.62 --samples 4 -j 4 --out $(BUILD)/runs/offset_samples
 	-echo "Offset, time points and ngspice analysis time of each run" >> $@
 	-for run in $(BUILD)/runs/offset_samples/spec/offset/*/; do echo "$$(basename $$run): $$(grep -h '^offset_mv' $$run/run.log) mV, $$(grep -h 'Accepted timepoints' $$run/run.log), $$(grep -h 'Total analysis time' $$run/run.log)"; done >> $@
+
+# Two-tone linearity in band and with blockers at three corners
+linearity: extract $(RUNS)/linearity.txt
+
+LINEARITY_RUNS := $(BUILD)/runs/linearity/spec
+$(RUNS)/linearity.txt: benches/linearity.sp benches/linearity_blockers.sp scripts/linearity_measure.py scripts/channel_measure.py \
+		design/*.sp $(EXTRACTED)
+	-$(RECORD) linearity "linearity linearity_blockers" tt,ss_cold,ff_hot -j 2 --out $(BUILD)/runs/linearity
+	-echo "ngspice analysis time of each run" >> $@
+	-for run in $(LINEARITY_RUNS)/*/*/; do echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$(grep -h 'Total analysis time' $$run/run.log)"; done >> $@
+
+# Offset yield sample 26 with one block's mismatch switched off at a time
+offset_outlier: extract $(RUNS)/offset_outlier.txt
+
+OUTLIER_BLOCKS := none,ota1,ota2,cmfb,switches,canceller,opamp_a,opamp_b,track_hold,bias,passives,clock,all
+$(RUNS)/offset_outlier.txt: scripts/offset_outlier.py benches/offset.sp benches/offset_measure.inc design/*.sp $(EXTRACTED)
+	-$(RECORD) offset_outlier offset_outlier tt --at vdd=1.62 --at block=$(OUTLIER_BLOCKS) -j 2 --out $(BUILD)/runs/offset_outlier
 
 # Mismatch runs, 30 fixed seeds at tt and 1.62 V
 $(RUNS)/ota1_mismatch.txt: benches/ota1_offset.sp design/ota_folded_cascode.sp
