@@ -65,7 +65,8 @@ RUNS := doc/runs
 runs: extract $(RUNS)/switch_ron.txt $(RUNS)/headroom_frontend.txt $(RUNS)/headroom_ota.txt \
 	$(RUNS)/ota1_mismatch.txt $(RUNS)/doc_mismatch.txt $(RUNS)/offset_tones.txt \
 	$(RUNS)/startup_early.txt $(RUNS)/channel_cpu.txt $(RUNS)/channel_flat.txt \
-	$(RUNS)/response.txt $(RUNS)/offset_samples.txt $(RUNS)/linearity.txt $(RUNS)/offset_outlier.txt
+	$(RUNS)/response.txt $(RUNS)/offset_samples.txt $(RUNS)/linearity.txt $(RUNS)/offset_outlier.txt \
+	$(RUNS)/offset_outlier_ota1.txt
 
 $(RUNS)/switch_ron.txt: benches/switch_ron.sp design/sc_biquad.sp design/track_hold.sp
 	-VIEW=$(SCHEMATIC_VIEW) $(RECORD) switch_ron switch_ron ss_cold --schematic --out $(BUILD)/runs/switch_ron
@@ -121,11 +122,16 @@ $(RUNS)/linearity.txt: benches/linearity.sp benches/linearity_blockers.sp script
 	-for run in $(LINEARITY_RUNS)/*/*/; do echo "$$(basename $$(dirname $$run)) $$(basename $$run): $$(grep -h 'Total analysis time' $$run/run.log)"; done >> $@
 
 # Offset yield sample 26 with one block's mismatch switched off at a time
-offset_outlier: extract $(RUNS)/offset_outlier.txt
+offset_outlier: extract $(RUNS)/offset_outlier.txt $(RUNS)/offset_outlier_ota1.txt
 
 OUTLIER_BLOCKS := none,ota1,ota2,cmfb,switches,canceller,opamp_a,opamp_b,track_hold,bias,passives,clock,all
 $(RUNS)/offset_outlier.txt: scripts/offset_outlier.py benches/offset.sp benches/offset_measure.inc design/*.sp $(EXTRACTED)
 	-$(RECORD) offset_outlier offset_outlier tt --at vdd=1.62 --at block=$(OUTLIER_BLOCKS) -j 2 --out $(BUILD)/runs/offset_outlier
+
+# The same sample with one part of OTA 1 switched off at a time
+OTA1_PARTS := ota1_pair,ota1_sources,ota1_sinks,ota1_cascodes,ota1_boosters,ota1_bias
+$(RUNS)/offset_outlier_ota1.txt: scripts/offset_outlier.py benches/offset.sp benches/offset_measure.inc design/*.sp $(EXTRACTED)
+	-$(RECORD) offset_outlier_ota1 offset_outlier tt --at vdd=1.62 --at block=$(OTA1_PARTS) -j 2 --out $(BUILD)/runs/offset_outlier_ota1
 
 # Mismatch runs, 30 fixed seeds at tt and 1.62 V
 $(RUNS)/ota1_mismatch.txt: benches/ota1_offset.sp design/ota_folded_cascode.sp

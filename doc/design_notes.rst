@@ -320,6 +320,142 @@ PTAT bias
    0.77 MHz against 0.60 to 0.68 MHz with a current mirrored from iref.
    ibias_doc is mirrored from iref and the PTAT generator was removed.
 
+Offset yield
+------------
+
+Yield sample 26 at -17.7 mV, from the input pair of OTA 1
+   The offset yield holds at 29 of 30 because sample 26 gives -17.7 mV,
+   already at the end of preamble. signoff seeds sample k with
+   ``.option seed=k``, so the command bench offset_outlier rebuilds that
+   sample's deck alone with seed 26. It copies the kit's device models with
+   a parameter device_mm on each device subcircuit that scales the mismatch
+   term, which switches off single devices of the flat extracted core, and
+   it gives ``mismatch_factor=0`` to an instance of a schematic block, which
+   reaches every kit device below it. Every random draw is still made, so
+   the other devices keep theirs. With nothing switched off the sample gives
+   -17.743 mV, as in the yield run (-17.7 mV), and with everything switched
+   off -0.35 mV.
+
+   .. list-table:: Sample 26 with one block's mismatch switched off (recorded runs offset_outlier and offset_outlier_ota1, extracted core)
+      :header-rows: 1
+
+      * - Mismatch switched off
+        - Output offset
+        - Share of the block
+      * - none
+        - -17.74 mV
+        -
+      * - OTA 1
+        - -3.30 mV
+        - -14.44 mV
+      * - OTA 1 input pair only
+        - -5.52 mV
+        - -12.22 mV
+      * - OTA 1 folding sources, sinks, boosters
+        - -16.90, -16.91, -17.20 mV
+        - -0.84, -0.84, -0.54 mV
+      * - canceller and its hold buffers
+        - -15.48 mV
+        - -2.26 mV
+      * - SC switches and reset switches
+        - -17.16 mV
+        - -0.58 mV
+      * - OTA 2, track-and-hold, clock phases
+        - -17.63, -17.62, -17.70 mV
+        - -0.12, -0.12, -0.04 mV
+      * - op-amp A, op-amp B, SC CMFBs, bias, passives
+        - -17.73 to -17.77 mV
+        - 0.03 mV or less
+      * - every block
+        - -0.35 mV
+        -
+
+   The shares and the -0.35 mV left with every block switched off add up
+   to the sample's offset within 0.13 mV. The block is OTA
+   1 and the mechanism is the threshold mismatch of its input pair. In this
+   draw the two pair devices have delvto of +2.16 mV (on g1a) and -2.67 mV
+   (on g1b), so the pair's offset is 4.83 mV (scratch run of 23 December
+   2026 that prints the devices' delvto from the same deck). Two design assumptions made that draw a miss. The kit's
+   mismatch grows at short length (by 1.35 at L=0.18), so the 18 um2 pair has
+   1.46 mV of differential sigma against the 1.1 mV that its sizing assumed.
+   The SC biquad also carries OTA 1's offset to the output with a gain of
+   about 2.5 (12.22 mV out for 4.83 mV in) against the 2 of C1 and C4. The
+   extra half is most likely the parasitic capacitance that the switches
+   put on the virtual ground each period, which was not checked separately.
+   The pair's draw is 3.3 sigma, which one of 30 samples reaches with a
+   probability of about 3%. With the budget's 1.1 mV and gain of 2, the
+   same draw would have given about 7 mV.
+
+   The fault is therefore in the design as much as in the dice. A pair of
+   W=100 L=0.5 (50 um2) would halve its sigma to 0.73 mV and bring OTA 1 to
+   about 3.7 mV at the output. The cost is about 2.8 times the gate
+   capacitance on each virtual ground (about 0.18 pF more per side,
+   estimated from the oxide capacitance), which slows the settling that row
+   ota_settling already misses, and a new drawing of the OTA. Offset
+   compensation of OTA 1 would remove the pair and folding offsets at the
+   cost of switches and capacitors on its inputs and their kT/C noise. The
+   mend was not made, because the pair is in the drawn core that is being
+   redrawn for settling and either change trades against that row.
+
+Offset budget from the runs
+   The budget is redone from the runs. Single shares of sample 26 are not
+   sigmas, so the table gives a sigma only where a mismatch run exists.
+
+   .. list-table:: Output offset sigma at tt and 1.62 V
+      :header-rows: 1
+
+      * - Block
+        - Allocation before
+        - From the runs
+        - Allocation now
+      * - DOC, with its hand-off buffers
+        - 3 mV and 1 mV
+        - 2.18 mV sigma (recorded run doc_mismatch), -2.26 mV in sample 26
+        - 2.2 mV
+      * - SC biquad (OTA 1)
+        - 3.3 mV
+        - 1.94 mV sigma at the input (recorded run ota1_mismatch, schematic OTA) times a gain of 2.5 gives 4.9 mV, of which the pair alone 3.7 mV
+        - 4.9 mV
+      * - SC switches and OTA 2
+        - none
+        - -0.70 mV in sample 26
+        - 0.5 mV
+      * - track-and-hold
+        - 1 mV
+        - -0.12 mV in sample 26
+        - 0.5 mV
+      * - front-end residual (op-amps A and B)
+        - 1 mV
+        - 0.03 mV in sample 26, since the DOC removes it
+        - 0.2 mV
+      * - total (root sum of squares)
+        - 4.9 mV
+        - 5.8 mV over the 30 samples of the offset bench, 4.7 mV without sample 26
+        - 5.4 mV
+
+   At 5.4 mV, 15 mV is 2.8 sigma, so a sample falls outside with a
+   probability of 0.5% and two of 30 with about 1%. The yield row holds on
+   that budget, but without margin against the architecture's 4 mV. Reaching
+   4 mV needs OTA 1 at about 3.3 mV at the output, 1.3 mV at its input with
+   the gain of 2.5. The longer pair alone gives about 4.4 mV in all, so 4 mV
+   also needs larger folding devices in OTA 1 or offset compensation.
+
+Linearity
+---------
+
+In-band intermodulation 3.4 dB over -50 dBc at ss_cold
+   With two in-band tones at 1 V peak-to-peak differential at the output,
+   the worse third-order product is -52.4 dBc at tt, -46.6 dBc at ss_cold
+   and -66.4 dBc at ff_hot (recorded run linearity). The same tones read at
+   the inner nodes at ss_cold give -56.5 dBc at the Tow-Thomas output and
+   -53.3 dBc at the SC biquad output, so the track-and-hold adds most of the
+   distortion there. Its LVT gates have about 0.2 V of overdrive at mid-rail
+   at ss_cold and 1.62 V, and their on-resistance into 1 pF per side varies
+   with the signal (scratch run of 23 December 2026 with the inner nodes
+   saved, extracted core). The row linearity_inband holds -50 dBc at tt
+   only. Wider or boosted gates are the likely fix and were not tried, so
+   ss_cold stays an open item (linearity_ss_cold in signoff/pending).
+
 Benches
 -------
 

@@ -23,9 +23,9 @@ INSTANCES = {
     "clock": [("hybrid_filter", "xclock"), ("", "xclock"), ("", "xpreamble")],
     "passives": [("front_end", "xpole")],
 }
-CORE_BLOCKS = ("ota1", "ota2", "cmfb", "switches", "passives")
+OTA_PARTS = tuple(f"ota1_{part}" for part in ("pair", "sources", "sinks", "cascodes", "boosters", "bias"))
 BLOCKS = ("none", "ota1", "ota2", "cmfb", "switches", "canceller", "opamp_a", "opamp_b", "track_hold", "bias",
-          "passives", "clock", "all")
+          "passives", "clock", "all", *OTA_PARTS)
 
 
 class OutlierError(Exception):
@@ -42,15 +42,34 @@ def quiet_kit(text):
     return text
 
 
+# Input and output nets of each OTA in the core
+OTA_NETS = {"ota1": (("g1a", "g1b"), ("v1p", "v1n")), "ota2": (("g2a", "g2b"), ("outp", "outn"))}
+
+
+def ota_part(ota, nets):
+    """The part of an OTA that a device of the extracted core belongs to."""
+    inputs, outputs = OTA_NETS[ota]
+    if any(net.startswith(f"x{ota}_xb") for net in nets):
+        return "boosters"
+    if any(net in inputs for net in nets):
+        return "pair"
+    if any(net in outputs for net in nets):
+        return "cascodes"
+    if any(net in (f"x{ota}_foldpp", f"x{ota}_foldpn") for net in nets):
+        return "sources"
+    if any(net in (f"x{ota}_foldnp", f"x{ota}_foldnn") for net in nets):
+        return "sinks"
+    return "bias"
+
+
 def core_block(line):
     """The block of one device of the extracted core, from the nets it touches."""
     words = line.split()
     nets = [word for word in words[1:] if "=" not in word][:-1]
     model = [word for word in words[1:] if "=" not in word][-1]
-    if any(net.startswith("xota1_") for net in nets):
-        return "ota1"
-    if any(net.startswith("xota2_") for net in nets):
-        return "ota2"
+    for ota in ("ota1", "ota2"):
+        if any(net.startswith(f"x{ota}_") for net in nets):
+            return f"{ota}_{ota_part(ota, nets)}"
     if any(net.startswith(("xcmfb1_", "xcmfb2_")) for net in nets):
         return "cmfb"
     if "cap_mim" in model:
@@ -70,7 +89,7 @@ def quiet_core(netlist, chosen):
         elif inside and words and words[0][0] in "Xx" and "sky130_fd_pr__" in line:
             block = core_block(line)
             counts[block] = counts.get(block, 0) + 1
-            if block in chosen:
+            if block in chosen or block.split("_")[0] in chosen:
                 line += " device_mm=0"
         lines.append(line)
     if not counts:
@@ -134,7 +153,7 @@ def main():
     if block not in BLOCKS:
         print(f"offset_outlier: error: block {block} is not one of {', '.join(BLOCKS)}", file=sys.stderr)
         return 1
-    chosen = set(BLOCKS[1:-1]) if block == "all" else {block} - {"none"}
+    chosen = set(BLOCKS[1:BLOCKS.index("all")]) if block == "all" else {block} - {"none"}
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"offset_outlier: sample {args.sample}, mismatch off in {block}", file=sys.stderr)
 

@@ -86,6 +86,7 @@ runs, each run alone beside other work.
 |---|---|---|---|
 | channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`) | |
 | channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`) | |
+| linearity (3.2 us, two in-band tones, core extracted and merged) | 1 (tt) | 195 s of ngspice analysis at tt, 180 to 215 s over the corners (recorded run `linearity`, not yet in a CI run) | |
 | offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 101 to 121 s, 3,326 s in all | 14,629 to 15,036 |
 | offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 259 to 301 s | 33,805 to 34,960 |
 | model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 196 to 209 s, of which the transistor channel 172 to 180 s and the model 3 s | |
@@ -141,7 +142,10 @@ Other targets: `make bench BENCH=doc CORNER=ss_cold` runs one bench at one
 corner, `make layout` draws the SC biquad core and the OTA into `build/gds`,
 `make extract` extracts them and merges their parallel fingers into
 `build/extracted`, `make runs` repeats the recorded runs of the design review
-into `doc/runs`, and `make crossings` runs the short benches at the crossings
+into `doc/runs`, `make linearity` runs both two-tone cases at the three
+corners into `doc/runs/linearity.txt`, `make offset_outlier` reruns offset
+yield sample 26 with one block's mismatch switched off at a time into
+`doc/runs/offset_outlier.txt`, and `make crossings` runs the short benches at the crossings
 of the specification's ranges into `doc/runs/crossings.txt`. The crossings
 are corners of their own configuration, `crossings.toml`, which CI does not
 run. `.ci/run` installs what is missing, runs `make test`, prints the
