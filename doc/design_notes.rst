@@ -447,14 +447,40 @@ In-band intermodulation 3.4 dB over -50 dBc at ss_cold
    With two in-band tones at 1 V peak-to-peak differential at the output,
    the worse third-order product is -52.4 dBc at tt, -46.6 dBc at ss_cold
    and -66.4 dBc at ff_hot (recorded run linearity). The same tones read at
-   the inner nodes at ss_cold give -56.5 dBc at the Tow-Thomas output and
-   -53.3 dBc at the SC biquad output, so the track-and-hold adds most of the
-   distortion there. Its LVT gates have about 0.2 V of overdrive at mid-rail
-   at ss_cold and 1.62 V, and their on-resistance into 1 pF per side varies
-   with the signal (scratch run of 23 December 2026 with the inner nodes
-   saved, extracted core). The row linearity_inband holds -50 dBc at tt
-   only. Wider or boosted gates are the likely fix and were not tried, so
-   ss_cold stays an open item (linearity_ss_cold in signoff/pending).
+   the inner nodes give the results below (scratch runs of 23 December 2026
+   with those nodes saved, extracted core).
+
+   .. list-table:: Worse in-band product at each node
+      :header-rows: 1
+
+      * - Node
+        - tt
+        - ss_cold
+      * - passive pole output
+        - -107.4 dBc
+        - -109.5 dBc
+      * - Tow-Thomas biquad output
+        - -66.4 dBc
+        - -56.5 dBc
+      * - SC biquad output
+        - -63.8 dBc
+        - -53.3 dBc
+      * - track-and-hold output while it tracks, 0.6 ns after the clock falls
+        - -55.2 dBc
+        - -62.5 dBc
+      * - track-and-hold output, held
+        - -52.4 dBc
+        - -46.6 dBc
+
+   The products appear when the track-and-hold opens, because the output
+   that it tracks is cleaner than the value that it then holds. Gates and
+   dummies of twice the width gave -47.8 dBc at ss_cold in a scratch run,
+   so the gates' on-resistance is not the cause. The charge that the gates
+   inject and the instant at which they turn off both follow the signal,
+   and these runs do not separate the two. Bottom-plate sampling on the hold capacitors with
+   the early phase that the core already has is the likely fix and was not
+   tried. The row linearity_inband holds -50 dBc at tt only, and ss_cold
+   stays an open item (linearity_ss_cold in signoff/pending).
 
 Benches
 -------

@@ -136,20 +136,22 @@ Vpeak^2 / (2 x 100 ohm).
 | IM3, blockers | 11 and 20 MHz at 62.5 mV each, product at 2 MHz referred to the input against the blockers | -74.6 dBc | -87.8 dBc or better | -78.4 dBc | |
 | IIP3, blockers | same | 4.57 V, +20.2 dBm | 9.77 V, +26.8 dBm or more | 5.69 V, +22.1 dBm | |
 
-The figures come from the recorded run linearity (`make linearity`, benches
-linearity and linearity_blockers) on commit 9ba9340, on transistors with the
+The figures come from the recorded run linearity (benches linearity and
+linearity_blockers) on commit 9ba9340, on transistors with the
 SC biquad core extracted from its layout of that commit and every other block
 schematic. The SC core is being redrawn for OTA settling, so these figures
 must be taken again on the new drawing. CI holds the in-band case at tt in
 the row linearity_inband. At ss_cold the in-band products are 3.4 dB over
-that limit, which stands as an open item.
+that limit, which stands as an open item. You can repeat both cases at the
+three corners with `make linearity`.
 
 The blocker product is referred to the input through the channel's gain at
 2 MHz. That gain is the mean in dB of two 5 mV pilot tones at 1.5 and
-2.5 MHz, because a pilot at 2 MHz would hide the product, and it reads
-0.05 dB under the 2 MHz gain of the recorded run response at tt. The product
-at the output is 47 uV at tt and 31 uV at ff_hot, against at most 3.4 uV and
-10 uV in the empty bins from 0.5 to 6 MHz. At ss_cold it is 10 uV, no more
+2.5 MHz, because a pilot at 2 MHz would hide the product. At tt it reads
+12.16 dB against the 12.22 dB at 2 MHz of the recorded run response, so the
+product reads about 0.06 dB high. The product at the output is 47 uV at tt
+and 31 uV at ff_hot, against at most 3.4 uV and 10 uV in the empty bins
+between 0.5 and 6 MHz. At ss_cold it is 10 uV, no more
 than those bins (up to 12 uV), so the ss_cold figures are bounds: IM3 of
 -87.8 dBc or better and IIP3 of +26.8 dBm or more.
 
@@ -208,5 +210,5 @@ These stand in `signoff/pending` and are printed by every CI run.
 | Floorplan | 0.086 mm2, one row of blocks | each block is symmetric about its own axis, the core is not symmetric about one axis, and it is larger than the plan's 0.05 mm2 |
 | Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
 | OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 1.94 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
-| In-band IM3 at ss_cold | -46.6 dBc against -50 dBc | the track-and-hold's gates have little overdrive at mid-rail at ss_cold and 1.62 V, and their on-resistance varies with the signal; the row linearity_inband holds -50 dBc at tt |
+| In-band IM3 at ss_cold | -46.6 dBc against -50 dBc | the products appear when the track-and-hold opens, from the charge its gates inject or the instant they turn off, both of which follow the signal; the row linearity_inband holds -50 dBc at tt |
 | CI time | see the README | no margin against the plan's 30 minutes on 8 cores |
