@@ -332,7 +332,10 @@ Yield sample 26 at -17.7 mV, from the input pair of OTA 1
    term, which switches off single devices of the flat extracted core, and
    it gives ``mismatch_factor=0`` to an instance of a schematic block, which
    reaches every kit device below it. Every random draw is still made, so
-   the other devices keep theirs. With nothing switched off the sample gives
+   the other devices keep theirs. In a deck of four diode-connected
+   transistors, switching off one of them by either route left the other
+   three's voltages unchanged to seven digits (scratch run). With nothing
+   switched off the sample gives
    -17.743 mV, as in the yield run (-17.7 mV), and with everything switched
    off -0.35 mV.
 
