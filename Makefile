@@ -27,7 +27,8 @@ $(BUILD)/gds/ota_folded_cascode.gds: layout/*.py design/ota_folded_cascode.sp
 	cd layout && $(PYTHON_EXE) ota.py ../$@
 
 # Extract the core and the OTA and merge their parallel fingers, which the benches simulate
-EXTRACTED := $(BUILD)/extracted/sc_biquad_merged.spice $(BUILD)/extracted/ota_folded_cascode_merged.spice
+EXTRACTED := $(BUILD)/extracted/sc_biquad_merged.spice $(BUILD)/extracted/ota_folded_cascode_merged.spice \
+	$(BUILD)/extracted/ota_folded_cascode_probed.spice
 extract: $(EXTRACTED)
 
 $(BUILD)/extracted/sc_biquad.spice: $(BUILD)/gds/sc_biquad.gds design/sc_biquad.sp design/ota_folded_cascode.sp design/sc_cmfb.sp
@@ -38,6 +39,10 @@ $(BUILD)/extracted/ota_folded_cascode.spice: $(BUILD)/gds/ota_folded_cascode.gds
 
 $(BUILD)/extracted/%_merged.spice: $(BUILD)/extracted/%.spice scripts/merge_fingers.py
 	python3 scripts/merge_fingers.py $< $@
+
+# Open the booster loops of the extracted OTA for ota_loop
+$(BUILD)/extracted/ota_folded_cascode_probed.spice: $(BUILD)/extracted/ota_folded_cascode_merged.spice scripts/probe_boosters.py
+	python3 scripts/probe_boosters.py $< $@
 
 # Run the whole channel at one corner
 channel: rtl extract
