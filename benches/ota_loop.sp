@@ -1,7 +1,8 @@
 * OTA and booster loop gains in both phases, on the loads the switches give
 
 * Per-side capacitances seen by each OTA in each phase. OTA 1 integrates on
-* p1 (C1 and C4 on its virtual ground) and holds on p2 (C5 on its output).
+* p1 (C1 and C4 on its virtual ground) and holds on p2 (C5 on its output, its
+* dummy on its virtual ground).
 * OTA 2 integrates on p2 (C5, C6 and C2 on its virtual ground) and holds on
 * p1 (C2 alone on its virtual ground; C4, C6, the track-and-hold and the ADC
 * on its output).
@@ -20,14 +21,16 @@
 .param ibias1 = 10u
 .param ibias2 = 10u
 
-* output compensation of each OTA, 50 fF MIM units per side, as in the biquad
-.param ncomp1 = 32
+* output compensation of each OTA and OTA 1's dummy, 50 fF MIM units per side, as in the biquad
+.param ncomp1 = 16
 .param ncomp2 = 10
+.param ndummy1 = 5
 
 .include ../design/wire_loads_ota.sp
 
-* The booster loops are broken inside the OTA, so they need its schematic subcircuits
-.include ../design/ota_folded_cascode.sp
+* Copy of the extracted OTA with its booster loops opened, from make extract.
+* The boosters are read on it even in a run with --schematic.
+.include ../build/extracted/ota_folded_cascode_probed.spice
 
 * Feedback network, load and SC CMFB of one OTA. A bench-only source gives
 * cmfbp a DC law of gain 20 (cmfbp - cmfbn = 20 (output common mode - vcm))
@@ -48,15 +51,13 @@ Rhold hold cmfbp 1e9
 Xwires vgp vgn outp outn cmfbp cmfbn 0 ota_wires
 .ends phase_load
 
-* OTA with its four boosters, the outp-side NMOS and PMOS booster loops
-* broken at the cascode gates for probing
-.subckt ota_probed inp inn outp outn cmfbp cmfbn ibias gatenp boostnp gatepp boostpp vdd vss
-Xcore inp inn outp outn cmfbp cmfbn ibias gatenp gatenn gatepp gatepn foldnp foldnn foldpp foldpn refn refp nbias pbias vbpcas vdd vss ota_folded_cascode_core
-Xbnp foldnp refn boostnp pbias nbias ibias vdd vss ota_booster_n
-Xbnn foldnn refn gatenn pbias nbias ibias vdd vss ota_booster_n
-Xbpp foldpp refp boostpp pbias nbias vbpcas vdd vss ota_booster_p
-Xbpn foldpn refp gatepn pbias nbias vbpcas vdd vss ota_booster_p
-.ends ota_probed
+* OTA 1's dummy pair, on the virtual grounds while phb is low
+.subckt dummy_pair vgp vgn phb vdd
+XCDp dp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ndummy1}
+XCDn dn 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ndummy1}
+XMsdp dp phb vgp vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8 ad=4.64 as=5.8 pd=41.28 ps=51.6
+XMsdn dn phb vgn vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8 ad=4.64 as=5.8 pd=41.28 ps=51.6
+.ends dummy_pair
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -84,6 +85,7 @@ Iproben1 0 vgn1 dc 0 ac 0 180
 Xload1 vgp1 vgn1 outp1 outn1 cmfbp1 cmfbn1 vdd vcm vcmi a1 a2 a1b a2b phase_load cvirtual={cvirtual1_p1} cload={cload1_p1}
 Xcompp1 outp1 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
 Xcompn1 outn1 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
+Xdummy1 vgp1 vgn1 a2b vdd dummy_pair
 
 Xota2 inp2 inn2 outp2 outn2 cmfbp2 cmfbn2 ibias2 vdd 0 ota_folded_cascode
 Ibias2 vdd ibias2 {ibias1}
@@ -94,6 +96,7 @@ Iproben2 0 vgn2 dc 0 ac 0 180
 Xload2 vgp2 vgn2 outp2 outn2 cmfbp2 cmfbn2 vdd vcm vcmi b1 b2 b1b b2b phase_load cvirtual={cvirtual1_p2} cload={cload1_p2}
 Xcompp2 outp2 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
 Xcompn2 outn2 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
+Xdummy2 vgp2 vgn2 b2b vdd dummy_pair
 
 Xota3 inp3 inn3 outp3 outn3 cmfbp3 cmfbn3 ibias3 vdd 0 ota_folded_cascode
 Ibias3 vdd ibias3 {ibias2}
@@ -116,7 +119,7 @@ Xcompp4 outp4 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp2}
 Xcompn4 outn4 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp2}
 
 * Booster loops in the same four places, 5 to 8
-Xota5 vgp5 vgn5 outp5 outn5 cmfbp5 cmfbn5 ibias5 gatenp5 boostnp5 gatepp5 boostpp5 vdd 0 ota_probed
+Xota5 vgp5 vgn5 outp5 outn5 cmfbp5 cmfbn5 ibias5 gatenp5 boostnp5 gatepp5 boostpp5 vdd 0 ota_folded_cascode_probed
 Ibias5 vdd ibias5 {ibias1}
 Vprobenp5 gatenp5 boostnp5 dc 0 ac 1
 Iprobenp5 0 boostnp5 dc 0 ac 0
@@ -125,8 +128,9 @@ Iprobepp5 0 boostpp5 dc 0 ac 0
 Xload5 vgp5 vgn5 outp5 outn5 cmfbp5 cmfbn5 vdd vcm vcmi a1 a2 a1b a2b phase_load cvirtual={cvirtual1_p1} cload={cload1_p1}
 Xcompp5 outp5 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
 Xcompn5 outn5 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
+Xdummy5 vgp5 vgn5 a2b vdd dummy_pair
 
-Xota6 vgp6 vgn6 outp6 outn6 cmfbp6 cmfbn6 ibias6 gatenp6 boostnp6 gatepp6 boostpp6 vdd 0 ota_probed
+Xota6 vgp6 vgn6 outp6 outn6 cmfbp6 cmfbn6 ibias6 gatenp6 boostnp6 gatepp6 boostpp6 vdd 0 ota_folded_cascode_probed
 Ibias6 vdd ibias6 {ibias1}
 Vprobenp6 gatenp6 boostnp6 dc 0 ac 1
 Iprobenp6 0 boostnp6 dc 0 ac 0
@@ -135,8 +139,9 @@ Iprobepp6 0 boostpp6 dc 0 ac 0
 Xload6 vgp6 vgn6 outp6 outn6 cmfbp6 cmfbn6 vdd vcm vcmi b1 b2 b1b b2b phase_load cvirtual={cvirtual1_p2} cload={cload1_p2}
 Xcompp6 outp6 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
 Xcompn6 outn6 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp1}
+Xdummy6 vgp6 vgn6 b2b vdd dummy_pair
 
-Xota7 vgp7 vgn7 outp7 outn7 cmfbp7 cmfbn7 ibias7 gatenp7 boostnp7 gatepp7 boostpp7 vdd 0 ota_probed
+Xota7 vgp7 vgn7 outp7 outn7 cmfbp7 cmfbn7 ibias7 gatenp7 boostnp7 gatepp7 boostpp7 vdd 0 ota_folded_cascode_probed
 Ibias7 vdd ibias7 {ibias2}
 Vprobenp7 gatenp7 boostnp7 dc 0 ac 1
 Iprobenp7 0 boostnp7 dc 0 ac 0
@@ -146,7 +151,7 @@ Xload7 vgp7 vgn7 outp7 outn7 cmfbp7 cmfbn7 vdd vcm vcmi b1 b2 b1b b2b phase_load
 Xcompp7 outp7 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp2}
 Xcompn7 outn7 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={ncomp2}
 
-Xota8 vgp8 vgn8 outp8 outn8 cmfbp8 cmfbn8 ibias8 gatenp8 boostnp8 gatepp8 boostpp8 vdd 0 ota_probed
+Xota8 vgp8 vgn8 outp8 outn8 cmfbp8 cmfbn8 ibias8 gatenp8 boostnp8 gatepp8 boostpp8 vdd 0 ota_folded_cascode_probed
 Ibias8 vdd ibias8 {ibias2}
 Vprobenp8 gatenp8 boostnp8 dc 0 ac 1
 Iprobenp8 0 boostnp8 dc 0 ac 0
@@ -252,10 +257,13 @@ if $cm_error < 50
   let pm_hold_deg = vecmin(hold_pms)
   let booster_pm_deg = vecmin(bpms)
   let booster_pm_hold_deg = vecmin(hold_bpms)
+  compose ratios values min(ugf_n5, ugf_p5)/ugf1 min(ugf_n6, ugf_p6)/ugf2 min(ugf_n7, ugf_p7)/ugf3 min(ugf_n8, ugf_p8)/ugf4
+  let booster_crossover_ratio = vecmin(ratios)
   echo "pm_deg = $&pm_deg"
   echo "pm_hold_deg = $&pm_hold_deg"
   echo "booster_pm_deg = $&booster_pm_deg"
   echo "booster_pm_hold_deg = $&booster_pm_hold_deg"
+  echo "booster_crossover_ratio = $&booster_crossover_ratio"
 else
   echo "ota_loop: output common mode $cm_error mV off vcm, margins not read"
 end
