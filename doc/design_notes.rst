@@ -207,6 +207,98 @@ Settling held back by the boosters and by gm per milliwatt
    That is a new OTA and a new drawing, so ota_settling stays open with its
    figures from the CI run of 238e046 (0.42%, 2.11% and 0.15%).
 
+Booster damping, OTA 1's dummy and a shorter non-overlap
+   Three further attempts followed the plan for the booster loops, OTA 1's
+   compensation and the clock. Each figure below comes from a scratch run of
+   23 December 2026 of bench ota_settle at ss_cold on the extracted core,
+   with Magic's merged netlist edited to the new booster sizes, dummy pair
+   and fixed-capacitor count (the layout is to follow it), unless a row says
+   otherwise. Each entry gives the error at the end of the window and the
+   tail time constant (settle_tau_ns).
+
+   ========================================  ============  ============  ============  ============  =====
+   Circuit                                   OTA 1, p1     OTA 2, p1     OTA 1, p2     OTA 2, p2     Worst
+   ========================================  ============  ============  ============  ============  =====
+   As drawn (32 fixed units, no dummy)       1.35%, 0.84   1.13%, 1.10   0.22%, 1.14   2.11%, 1.43   2.11%
+   1: damped boosters, dummy 10, fixed 4     0.52%, 1.71   1.40%, 1.22   0.26%, 1.18   2.38%, 1.47   2.38%
+   2: damped boosters, dummy 7, fixed 12     0.31%, 1.99   1.32%, 1.22   0.26%, 1.17   2.34%, 1.49   2.34%
+   2 with the drawn boosters                 0.36%, 1.84   1.27%, 1.23   0.26%, 1.19   2.45%, 1.48   2.45%
+   2 with every signal switch doubled        0.69%, 1.67   1.26%, 1.24   0.28%, 1.22   2.32%, 1.49   2.32%
+   3: as 2, one slow clock stage less        0.18%, 2.00   1.56%, 1.21   0.25%, 1.18   2.19%, 1.47   2.19%
+   3 with dummy 4, fixed 20                  0.25%, 1.47   1.45%, 1.18   0.24%, 1.16   2.14%, 1.47   2.14%
+   3 with dummy 5, fixed 16 (kept)           0.005%, 1.89  1.50%, 1.20   0.24%, 1.17   2.14%, 1.47   2.14%
+   ========================================  ============  ============  ============  ============  =====
+
+   The damped boosters carry twice the current in each NMOS booster (40 uA
+   in the tail, 20 uA left in each cascode) and 45 uA instead of 15 uA in
+   the PMOS boosters' cascodes, with short mirrors. On the schematic in
+   bench ota_loop they cross over at 408 to 531 MHz with 59.9 to 67.7 deg
+   at tt, ss_cold and ff_hot (dummy 7, fixed 12), against 333 to 548 MHz
+   with 46.1 to 57.8 deg as drawn, so each is above its main loop's
+   crossover. The error did not follow: the tail stays near 1.2 ns for OTA 2
+   in both phases and for OTA 1 holding, whatever the boosters.
+
+   The dummy helps OTA 1 integrating on p1 (1.35% down to 0.3% or less) but
+   costs OTA 2 on p2. On p2 the charge of C5 is drawn from OTA 1's output,
+   and 1.6 pF of fixed capacitance there supplied it at once, so with 0.8 pF
+   OTA 1 must deliver it through its own loop. With 4 fixed units OTA 1's
+   margin on p1 falls to 49.4 deg at tt, so 16 units and a dummy of 5 are
+   kept, which give nearly equal crossovers (375 and 399 MHz at tt).
+
+   One slow inverter less in each phase's delay shortens the non-overlap to
+   0.307 ns at ff_hot, the least allowed, and to 0.674 ns at ss_cold (from
+   0.73 ns), measured between the two late phases at 10% of the supply. The
+   ss_cold window grows from 4.81 to 4.86 ns. Gate delays at ss_cold are
+   about twice those at ff_hot, so 0.3 ns at ff_hot cannot give less than
+   about 0.65 ns at ss_cold.
+
+   The kept circuit gives these figures (bench ota_settle):
+
+   ==========================================  =======  ========  =======
+   Figure                                      tt       ss_cold   ff_hot
+   ==========================================  =======  ========  =======
+   Worst error, edited extracted core          0.48%    2.14%     0.23%
+   Slowest tail, edited extracted core         1.61 ns  1.89 ns   2.36 ns
+   Non-overlap (ns), edited extracted core     0.432    0.674     0.307
+   Worst error, schematic                      0.083%   0.74%     0.026%
+   Slowest tail, schematic                     1.34 ns  1.66 ns   0.92 ns
+   Non-overlap (ns), schematic                 0.453    0.681     0.333
+   ==========================================  =======  ========  =======
+
+   On the edited extracted OTA, bench ota_loop
+   gives the main loops 64.5 to 67.6 deg integrating and 63.8 to 69.9 deg
+   holding, and the boosters 59.3 to 66.4 deg, but their crossovers fall to
+   275 to 360 MHz, 0.74 to 0.90 times their main loops' (row
+   ota_booster_crossover). On the schematic the main loops have 68.2 to
+   77.7 deg. Power at tt is 12.28 mW (channel bench at tt, edited extracted
+   core), against 11.40 mW before.
+
+Where the slow tail comes from
+   Scratch runs of the same date at ss_cold on attempt 2's netlist, edited
+   further, show what moves the tail.
+
+   =================================================  =====  ===========
+   Change                                             Worst  OTA 2, p2
+   =================================================  =====  ===========
+   None (attempt 2)                                   2.34%  2.34%, 1.49
+   OTA 2's main branch at 1.5 times                   1.01%  1.01%, 1.33
+   Both OTAs' main branches at 1.5 times              0.63%  0.63%, 2.09
+   OTA 2's wiring capacitance removed                 1.73%  1.73%, 1.58
+   OTA 1's wiring capacitance removed                 2.15%  2.15%, 1.28
+   OTA 2's fixed capacitors from 10 to 4 units        1.74%  1.74%, 1.49
+   =================================================  =====  ===========
+
+   The error scales with the main branch's gm, as if the main loop crossed
+   over near 130 MHz in place, while the tail below about 0.2% decays with 2 to 3 ns
+   and does not follow the boosters, the switches or the OTAs' current.
+   With both main branches at 1.5 times, OTA 2's error on p2 falls with
+   0.8 ns down to 0.2% and then with that slow tail. Reaching 0.1% in the
+   4.86 ns window at ss_cold needs that fast part about twice as fast as
+   drawn, which is twice the gm per milliwatt of the main branch (about
+   2.8 mW per OTA at tt), and the slow tail gone as well. The folded
+   cascode cannot give that factor of 2 within 14 mW, so ota_settling and
+   ota_settle_tau stay open.
+
 The drawn OTA's folding nodes
    Extracted, each PMOS folding node of the first drawn OTA carried 142 fF of
    wiring on top of about 300 fF of devices, so the non-dominant pole fell and
@@ -266,11 +358,17 @@ Extracted transients seven times slower
 
 Booster loops on the extracted OTA
    With the OTA's layout key, ota_loop stopped with an unknown subcircuit,
-   because the extracted OTA is flat and the bench breaks the booster loops
-   inside the schematic's core and booster subcircuits. The bench now
-   includes the OTA's schematic for those probes, so the main loops are read
-   on the extracted OTA and the boosters on the schematic (open item
-   booster_extracted).
+   because the extracted OTA is flat and the bench broke the booster loops
+   inside the schematic's core and booster subcircuits. make extract now
+   writes a copy of the merged extracted OTA in which the gate of each
+   outp-side cascode is cut from its booster's output net
+   (scripts/probe_boosters.py), and the bench breaks the loops there. The
+   booster's output keeps all its wiring. On the drawn OTA the boosters then
+   cross over at only 183 to 230 MHz with 50.3 to 53.8 deg, against 333 to
+   548 MHz on the schematic (bench ota_loop at tt, ss_cold and ff_hot,
+   scratch run of 23 December 2026), because the wiring of each booster
+   output adds about as much capacitance as the cascode gate. Keep those
+   nets short in the redrawn OTA.
 
 Offset canceller and bias
 -------------------------

@@ -196,11 +196,12 @@ Cases from the review of the first landing
        CMFB frozen in that phase. Output capacitors of 32 units (1.6 pF) per
        side on OTA 1 and 10 units (0.5 pF) on OTA 2 give 56.1 deg or more in
        both phases at tt, ss_cold and ff_hot on the extracted OTA, after its
-       folding nodes' wiring was cut from 142 to 78 fF. The boosters are read
-       on the schematic OTA (46.0 deg or more), because the extracted OTA is
-       flat and its booster loops cannot be broken.
+       folding nodes' wiring was cut from 142 to 78 fF. The boosters were
+       first read on the schematic OTA (46.0 deg or more) and are now read
+       on a copy of the extracted OTA with its cascode gates cut from the
+       boosters.
      - Rows ota_pm, ota_pm_hold, ota_booster_pm and ota_booster_pm_hold at
-       every corner; open item booster_extracted in signoff/pending
+       every corner
    * - The settling window is 4.7 to 4.8 ns at ss_cold, and OTA 2 must also
        settle on p1.
      - Serious

@@ -33,9 +33,10 @@ from the model. The SC biquad core is simulated from its extracted layout
 (channel, offset, offset_sequencer, startup, ota_settle, sc_tones), and the
 lone OTA from its own extracted layout in ota_loop; the run logs show the 1,478 wiring capacitors
 and 452 MIM units of the core in each of those decks. Every other block is
-schematic with estimated wire loads. The booster margins are read on the
-OTA's schematic, because the extracted OTA is flat and its booster loops
-cannot be broken. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
+schematic with estimated wire loads. The booster margins in the table were
+read on the OTA's schematic. ota_loop now reads them on a copy of the
+extracted OTA whose outp-side cascode gates are cut from their boosters,
+which `make extract` writes with `scripts/probe_boosters.py`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
 high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors
 and capacitors). Signoff marks every channel row "on the schematic" because
 the other blocks have no layout.
@@ -139,8 +140,8 @@ Two commands do everything from a fresh clone:
 
 Other targets: `make bench BENCH=doc CORNER=ss_cold` runs one bench at one
 corner, `make layout` draws the SC biquad core and the OTA into `build/gds`,
-`make extract` extracts them and merges their parallel fingers into
-`build/extracted`, `make runs` repeats the recorded runs of the design review
+`make extract` extracts them, merges their parallel fingers and writes the
+OTA's probed copy into `build/extracted`, `make runs` repeats the recorded runs of the design review
 into `doc/runs`, and `make crossings` runs the short benches at the crossings
 of the specification's ranges into `doc/runs/crossings.txt`. The crossings
 are corners of their own configuration, `crossings.toml`, which CI does not
@@ -161,7 +162,7 @@ last on each.
 | offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
-| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 32 and 10 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
+| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with fixed output capacitors of 16 and 10 units per side, OTA 1's dummy pair of 5 units per side (on its virtual grounds on p2, floating on p1), their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
 | track_hold | inp inn outp outn trk trkb | LVT transmission gates, half-size dummies, 0.5 pF hold capacitors |
 | clock_phases | clk rst p1 p2 p1b p2b p1eb p2eb | non-overlapping two-phase generator; p1eb, p2eb are the early phases, active low |
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |

@@ -160,11 +160,10 @@ These stand in `signoff/pending` and are printed by every CI run.
 
 | Item | Figure | Why |
 |---|---|---|
-| OTA settling to 0.1% | 0.42% at tt, 2.11% at ss_cold, 0.15% at ff_hot | the response is linear but the boosters' loops ring near 530 MHz, and the folded cascode gives too little gm per milliwatt: wider switches, a later-closing phase, less compensation, more current and capacitance on the cascode gates reached at best 0.21% at ss_cold in scratch runs on the extracted core, at about 13.9 mW estimated from the supply currents, so the row needs a new OTA and a new drawing |
+| OTA settling to 0.1% | 0.48% at tt, 2.14% at ss_cold, 0.23% at ff_hot, tail 1.61 to 2.36 ns | scratch runs on the extracted core edited to the damped boosters, OTA 1's dummy pair and the shorter non-overlap; the error follows the main branch's gm and 0.1% needs about twice the gm per milliwatt that the folded cascode gives, so the row needs a new OTA |
 | Input-referred noise (stretch) | 23.7 to 24.0 nV/rtHz | over the 20 nV/rtHz stretch figure, which gates nothing |
-| OTA margins at the crossing of ss transistors with low resistors and capacitors | 52.0 and 48.9 deg, boosters 43.8 and 42.5 deg | the fixed output capacitors are MIM, which the low-capacitor corner makes smaller while the transistors are slow (recorded run crossings) |
 | Training-tone step at the switch-over | 13.4 mV at tt | the hand-off buffers freeze part of the ripple of 50 mV training lines |
-| Booster margins on the extracted OTA | read on the OTA's schematic | the extracted OTA is flat, so its booster loops cannot be broken |
+| Booster crossover on the extracted OTA | 0.74 to 0.90 times the main loop's | the wiring on each drawn booster output adds about as much capacitance as the cascode gate; the redrawn OTA must keep it short |
 | Floorplan | 0.086 mm2, one row of blocks | each block is symmetric about its own axis, the core is not symmetric about one axis, and it is larger than the plan's 0.05 mm2 |
 | Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
 | OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 1.94 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
