@@ -25,7 +25,7 @@ CAPACITORS = {
 }
 
 # set unit rows of each half, dummies not counted
-ROWS = {"sc_caps1": 8, "sc_caps2": 8}
+ROWS = {"sc_caps1": 12, "sc_caps2": 10}
 
 # size the unit
 UNIT_SIDE = 4.85

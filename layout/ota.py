@@ -432,12 +432,17 @@ def rail(block, net, y0, y1, x0, x1):
         block.wire(net, layer, x0, y0, x1, y1)
     block.stitches.append((net, kdb.DBox(x0, y0, x1, y1)))
 
+class Plan:
+    """Sizes and heights that the OTA's sections hand on to the ones drawn after them."""
 
-def ota_folded_cascode(layout, scale=1.0):
-    """Gain-boosted folded-cascode OTA, p side left of x = 0 and n side right of it."""
-    block = Block(layout, "ota_folded_cascode")
+    def __init__(self, layout, scale):
+        self.layout = layout
+        self.scale = scale
 
-    # size the cascode columns
+
+def outline(block, plan):
+    """Size the cascode columns and lay the supply rails."""
+    scale = plan.scale
     ncount = fingers("XMCNP", scale)
     pcount = fingers("XMCPP", scale)
     pinner = 0.89
@@ -450,6 +455,14 @@ def ota_folded_cascode(layout, scale=1.0):
     # lay supply rails
     rail(block, "vss", 0.0, 1.0, -half, half)
     rail(block, "vdd", 1.4, 2.4, -half, half)
+    plan.ncount, plan.pcount = ncount, pcount
+    plan.pinner, plan.pouter, plan.ninner, plan.nouter = pinner, pouter, ninner, nouter
+    plan.half, plan.inner = half, inner
+
+
+def bias_section(block, plan):
+    """Bias resistors, buses and mirror rows along the bottom edge."""
+    layout, inner = plan.layout, plan.inner
 
     # place bias resistors
     resistors = [("XR3", "refn", "vss", 3.3), ("XR4", "vdd", "refp", 4.7), ("XR1", "nbias", "ibias", 6.1),
@@ -526,6 +539,12 @@ def ota_folded_cascode(layout, scale=1.0):
             else:
                 bottom = bus_y.get(net, bus_y["local"])
                 block.spine(net, x, bottom, base + 4.6)
+    plan.bus_y = bus_y
+
+
+def sink_section(block, plan):
+    """Interleaved NMOS sinks and the lower channel above them."""
+    layout, scale, half, inner, bus_y = plan.layout, plan.scale, plan.half, plan.inner, plan.bus_y
 
     # place interleaved NMOS sinks
     fixed = fingers("XMSP", scale)
@@ -572,6 +591,15 @@ def ota_folded_cascode(layout, scale=1.0):
     block.spine("cmfbn", 25.2, 0.0, bus_y["cmfbn"] + 0.4)
     band = snap(channel["refp"] + 0.9)
     cascode = snap(band + 1.0)
+    plan.sinks_bottom, plan.fold_ends, plan.channel, plan.cascode = sinks_bottom, fold_ends, channel, cascode
+
+
+def cascode_section(block, plan):
+    """Both cascode columns of each side and the upper channel above them."""
+    layout, half, inner, channel, cascode = plan.layout, plan.half, plan.inner, plan.channel, plan.cascode
+    ncount, pcount = plan.ncount, plan.pcount
+    pinner, pouter, ninner, nouter = plan.pinner, plan.pouter, plan.ninner, plan.nouter
+    sinks_bottom = plan.sinks_bottom
 
     # Place cascodes. Their source strips keep full met1, because li1 along
     # them would add series resistance to the folding nodes.
@@ -619,6 +647,13 @@ def ota_folded_cascode(layout, scale=1.0):
         block.spine("gatep" + side, sign * (pouter - 1.5), cascode + 10.0, top_channel["gatepp"] + 0.4)
         block.spine("vss", sign * (nouter - 0.7), cascode + 10.5, top_channel["vss"] + 0.4)
     fold_base = snap(top_channel["vss"] + 1.4)
+    plan.top_channel, plan.fold_base = top_channel, fold_base
+
+
+def folding_section(block, plan):
+    """Interleaved PMOS folding sources in one well."""
+    layout, scale, half, inner, channel = plan.layout, plan.scale, plan.half, plan.inner, plan.channel
+    fold_base, fold_ends, cascode, pouter = plan.fold_base, plan.fold_ends, plan.cascode, plan.pouter
 
     # place interleaved folding sources
     sources = fingers("XMFP", scale)
@@ -640,6 +675,13 @@ def ota_folded_cascode(layout, scale=1.0):
     rect(block.cell, NWELL, -pouter - 0.18, cascode - 1.13, pouter + 0.18, fold_base)
     for sign in (-1, 1):
         block.spine("pbias", sign * 3.2, channel["pbias"], fold_top + 0.53)
+    plan.fold_top = fold_top
+
+
+def pair_section(block, plan):
+    """Tail rows, then the input pair in ABBA order with a dummy at each row end."""
+    layout, scale, half, inner, channel, fold_top = (plan.layout, plan.scale, plan.half, plan.inner, plan.channel,
+                                                     plan.fold_top)
 
     # place the tail
     tail = fingers("XMTAIL", scale, even=True)
@@ -684,6 +726,14 @@ def ota_folded_cascode(layout, scale=1.0):
     pair_top = snap(y - 1.9)
     rect(block.cell, NSDM, -dummy_edge - 0.125, pair_bottom - 0.125, dummy_edge + 0.125, pair_top + 0.125)
     dummy_x = snap(width / 2 + 0.27 + 0.38)
+    plan.tail_bottom, plan.pair_bottom, plan.pair_top, plan.band, plan.dummy_x = (tail_bottom, pair_bottom, pair_top,
+                                                                                  band, dummy_x)
+
+
+def booster_section(block, plan):
+    """Four boosters beside the pair, each spine dropped to its channel."""
+    layout, half, band, channel, top_channel, fold_ends = (plan.layout, plan.half, plan.band, plan.channel,
+                                                           plan.top_channel, plan.fold_ends)
 
     # place boosters beside the pair
     booster_cells = {"n": booster_n(layout), "p": booster_p(layout)}
@@ -708,6 +758,21 @@ def ota_folded_cascode(layout, scale=1.0):
                         bottom = channel[plain]
                     block.spine(net, x, bottom, band + 0.01, width=0.3 if pin == "sense" else SPINE)
                     band_top = max(band_top, band + box.top)
+    plan.band_top = band_top
+
+
+def ota_folded_cascode(layout, scale=1.0):
+    """Gain-boosted folded-cascode OTA, p side left of x = 0 and n side right of it."""
+    block = Block(layout, "ota_folded_cascode")
+    plan = Plan(layout, scale)
+
+    # draw the sections from the bottom edge up
+    for section in (outline, bias_section, sink_section, cascode_section, folding_section, pair_section,
+                    booster_section):
+        section(block, plan)
+    half, cascode, top_channel = plan.half, plan.cascode, plan.top_channel
+    pair_bottom, pair_top, tail_bottom, dummy_x = plan.pair_bottom, plan.pair_top, plan.tail_bottom, plan.dummy_x
+    band_top = plan.band_top
 
     # tap along the top edge
     top_tap = snap(max(pair_top + 1.1, band_top + 0.4))
