@@ -1,11 +1,15 @@
 """MIM capacitor arrays"""
 
 import itertools
+import os
+import re
 import sys
 
 import klayout.db as db
 
 from layers import CAPM, LABEL, MET2, MET3, MET4, MET5, VIA2, VIA3, VIA4
+
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "sc_biquad.sp")
 
 # list units per side with nets: top p, top n, bottom p, bottom n
 CAPACITORS = {
@@ -13,7 +17,8 @@ CAPACITORS = {
         ("CA", 32, "g1a", "g1b", "v1p", "v1n"),
         ("C1", 9, "c1rp", "c1rn", "c1lp", "c1ln"),
         ("C4", 9, "c4rp", "c4rn", "c4lp", "c4ln"),
-        ("CC1", 32, "v1p", "v1n", "vss", "vss"),
+        ("CC1", 16, "v1p", "v1n", "vss", "vss"),
+        ("CD", 10, "dp", "dn", "vss", "vss"),
     ],
     "sc_caps2": [
         ("CB", 30, "g2a", "g2b", "outp", "outn"),
@@ -25,7 +30,7 @@ CAPACITORS = {
 }
 
 # set unit rows of each half, dummies not counted
-ROWS = {"sc_caps1": 12, "sc_caps2": 10}
+ROWS = {"sc_caps1": 13, "sc_caps2": 10}
 
 # size the unit
 UNIT_SIDE = 4.85
@@ -62,6 +67,44 @@ AXIS_PIN = 0.5
 AXIS_BUS_END = 0.25
 TOP_MARGIN = 0.5
 SPARE = "vss"
+
+
+def schematic_units(path=SCHEMATIC):
+    """MIM units of the core in the schematic: {(top, bottom): units}."""
+    units = {}
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == "sc_biquad"
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+                count = re.search(r"\bm=([0-9]+)", line)
+                pair = (words[1], words[2])
+                units[pair] = units.get(pair, 0) + (int(count.group(1)) if count else 1)
+    return units
+
+
+def check_table(path=SCHEMATIC):
+    """Compare the unit counts above with the schematic; returns a list of differences."""
+    found = schematic_units(path)
+    problems = []
+    drawn = set()
+    for name, capacitors in CAPACITORS.items():
+        for cap, count, top_p, top_n, bottom_p, bottom_n in capacitors:
+            for pair in ((top_p, bottom_p), (top_n, bottom_n)):
+                drawn.add(pair)
+                if found.get(pair) != count:
+                    problems.append("%s %s %s to %s: drawn %d units, schematic %s"
+                                    % (name, cap, pair[0], pair[1], count, found.get(pair, "none")))
+    for pair, count in sorted(found.items()):
+        if pair not in drawn:
+            problems.append("%d units from %s to %s are in no array" % (count, pair[0], pair[1]))
+    return problems
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -446,6 +489,10 @@ def sc_caps2(layout):
 
 
 if __name__ == "__main__":
+    problems = check_table()
+    for problem in problems:
+        print("table: %s" % problem)
+    print("checked the capacitor table against %s, %d differences" % (os.path.basename(SCHEMATIC), len(problems)))
     out = db.Layout()
     out.dbu = 0.001
     for build in (sc_caps1, sc_caps2):

@@ -43,11 +43,17 @@ STACK = [
     ("sc_caps2", "caps2", True, {}),
 ]
 
+# Place cells beside a block as a mirrored pair: instance, cell, p side nets, n side nets
+BESIDE = {
+    "s1": ("sc_dummy_switch", {"a": "dp", "b": "g1a", "gb": "p2b"}, {"a": "dn", "b": "g1b", "gb": "p2b"}),
+}
+BESIDE_GAP = 1.5
+
 # Nets that enter on the bottom edge
 BUS = ("vss", "vdd", "p1", "p1b", "p1eb", "p2", "p2b", "p2eb", "rst", "vcm", "vcmi", "ibias_1", "ibias_2")
 
 # Differential pairs, the p side net first
-PAIRS = [("g1a", "g1b"), ("g2a", "g2b"), ("v1p", "v1n"), ("outp", "outn"), ("inp", "inn")]
+PAIRS = [("g1a", "g1b"), ("g2a", "g2b"), ("v1p", "v1n"), ("outp", "outn"), ("inp", "inn"), ("dp", "dn")]
 PAIRS += [("c%d%sp" % (number, end), "c%d%sn" % (number, end)) for number in (1, 4, 5, 6) for end in "lr"]
 
 # Give trunks out from the axis in this order, virtual grounds and outputs nearest
@@ -76,14 +82,16 @@ SPREAD = 2.4
 
 def build_parts(layout):
     """Draw each block once; returns name to cell."""
+    network = switches.sc_switches_b(layout)
     return {
         "ota": ota.ota_folded_cascode(layout).cell,
-        "sc_switches_b": switches.sc_switches_b(layout),
+        "sc_switches_b": network,
         "sc_switches_a": switches.sc_switches_a(layout),
         "sc_reset": switches.sc_reset(layout),
         "sc_cmfb": switches.sc_cmfb(layout),
         "sc_caps1": capacitors.sc_caps1(layout),
         "sc_caps2": capacitors.sc_caps2(layout),
+        "sc_dummy_switch": switches.sc_dummy_switch(layout, network.dbbox().top),
     }
 
 
@@ -139,13 +147,23 @@ def key(x):
 class Level:
     """One block of the stack with its pins in the block's own frame, turned over if flipped."""
 
-    def __init__(self, layout, cell, name, flipped, nets):
+    def __init__(self, layout, cell, name, flipped, nets, beside=None):
         self.cell = cell
         self.name = name
         self.flipped = flipped
         box = cell.dbbox()
         self.height = box.top
         self.half = max(-box.left, box.right)
+        self.beside = []
+        if beside:
+            # mirror the n side cell onto the p side, so the pair is symmetric about the axis
+            other, p_nets, n_nets = beside
+            width = other.dbbox().right
+            inner = self.half + BESIDE_GAP
+            self.beside = [(other, kdb.DTrans(kdb.DTrans.M90, kdb.DVector(-inner, 0)), p_nets),
+                           (other, kdb.DTrans(inner, 0), n_nets)]
+            self.height = max(self.height, other.dbbox().top)
+            self.half = inner + width
         self.bottom_pins = []
         self.top_pins = []
         self.side_pins = []
@@ -166,6 +184,15 @@ class Level:
                     self.edge_pin(pin, spine, "bottom")
             elif metal == MET2 and pin in ("outp", "outn"):
                 self.side_pins.append((net, px, py))
+        for other, trans, other_nets in self.beside:
+            top_edge = other.dbbox().top
+            for pin, metal, px, py in cell_pins(layout, other):
+                point = trans * kdb.DPoint(px, py)
+                net = other_nets.get(pin, pin)
+                if metal == MET3 and abs(py - top_edge) < 0.5:
+                    self.edge_pin(net, point.x, "top")
+                elif metal == MET3 and py < 0.5:
+                    self.edge_pin(net, point.x, "bottom")
         self.base = 0.0
 
     def edge_pin(self, net, x, edge):
@@ -183,6 +210,8 @@ class Level:
         else:
             trans = kdb.DTrans(0, self.base)
         top.insert(kdb.DCellInstArray(self.cell.cell_index(), trans))
+        for other, local, _ in self.beside:
+            top.insert(kdb.DCellInstArray(other.cell_index(), trans * local))
 
 
 def order_groups(groups, lanes):
@@ -228,7 +257,12 @@ def sc_biquad(layout):
     parts = build_parts(layout)
     top = layout.create_cell("sc_biquad")
     mirror = partners()
-    levels = [Level(layout, parts[name], name, flipped, nets) for name, _, flipped, nets in STACK]
+    levels = []
+    for name, instance, flipped, nets in STACK:
+        beside = BESIDE.get(instance)
+        if beside:
+            beside = (parts[beside[0]],) + beside[1:]
+        levels.append(Level(layout, parts[name], name, flipped, nets, beside))
     channels = len(levels) + 1
 
     # collect the lanes of each channel; channel i lies under level i
@@ -446,6 +480,10 @@ def sc_biquad(layout):
 
 if __name__ == "__main__":
     output = sys.argv[1] if len(sys.argv) > 1 else "sc_biquad.gds"
+    problems = capacitors.check_table()
+    for problem in problems:
+        print(f"table: {problem}")
+    print(f"checked the capacitor table against sc_biquad.sp, {len(problems)} differences")
     layout = kdb.Layout()
     layout.dbu = 0.001
     core = sc_biquad(layout)

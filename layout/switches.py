@@ -495,6 +495,33 @@ def sc_cmfb(layout):
     return cell
 
 
+def sc_dummy_switch(layout, height):
+    """One PMOS switch of the dummy pair, gate and well tie on the bottom edge, plates on the top edge."""
+    cell = layout.create_cell("sc_dummy_switch")
+    switch = mosfet(layout, *SIZES["sc_swp.XMP"])
+    left = 0.4
+    right = left + width(switch)
+
+    # stack the tap and the switch
+    ntap_bottom = 0.7
+    top = ntap_bottom + 0.5 + 0.45 + 0.51 + finger(switch)
+    place(cell, tap(layout, "ntap", width(switch), 0.5), left, ntap_bottom)
+    rect(cell, NWELL, left - 0.4, ntap_bottom - 0.4, right + 0.4, top + 0.3)
+    rect(cell, LVTN, left - 0.18, top - finger(switch) - 0.18, right + 0.18, top + 0.18)
+    pins = flipped(cell, switch, left, top)
+
+    # tie the gate and the well to the bottom edge
+    bottom_tie(cell, "gb", left + 1.0, centre_y(pins["g"]))
+    bottom_tie(cell, "vdd", left + 4.4, ntap_bottom + 0.25)
+
+    # bring the drain and the source to the top edge
+    stack(cell, MET2, MET3, left + 1.5, centre_y(pins["d"]))
+    pin(cell, "a", left + 1.5, centre_y(pins["d"]), height, height - 0.15)
+    stack(cell, MET1, MET3, left + 4.0, centre_y(pins["s"]))
+    pin(cell, "b", left + 4.0, centre_y(pins["s"]), height, height - 0.15)
+    return cell
+
+
 if __name__ == "__main__":
     output = sys.argv[1] if len(sys.argv) > 1 else "switches.gds"
     layout = kdb.Layout()
