@@ -45,7 +45,9 @@ STACK = [
 
 # Place cells beside a block as a mirrored pair: instance, cell, p side nets, n side nets
 BESIDE = {
-    "s1": ("sc_dummy_switch", {"a": "dp", "b": "g1a", "gb": "p2b"}, {"a": "dn", "b": "g1b", "gb": "p2b"}),
+    "s1": ("sc_side_switch", {"a": "dp", "b": "g1a", "gb": "p2b"}, {"a": "dn", "b": "g1b", "gb": "p2b"}),
+    "s4": ("sc_side_switch", {"a": "g1a", "b": "vcmi", "gb": "rstb"}, {"a": "g1b", "b": "vcmi", "gb": "rstb"}),
+    "s5": ("sc_side_switch", {"a": "g2a", "b": "vcmi", "gb": "rstb"}, {"a": "g2b", "b": "vcmi", "gb": "rstb"}),
 }
 BESIDE_GAP = 1.5
 
@@ -91,7 +93,7 @@ def build_parts(layout):
         "sc_cmfb": switches.sc_cmfb(layout),
         "sc_caps1": capacitors.sc_caps1(layout),
         "sc_caps2": capacitors.sc_caps2(layout),
-        "sc_dummy_switch": switches.sc_dummy_switch(layout, network.dbbox().top),
+        "sc_side_switch": switches.sc_side_switch(layout, network.dbbox().top),
     }
 
 

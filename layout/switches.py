@@ -243,30 +243,26 @@ def sc_switches_a(layout):
 
 
 def sc_reset(layout):
+    """Inverter and output resets. The PMOS virtual-ground resets sit beside the switch networks instead."""
     cell = layout.create_cell("sc_reset")
     inv_n = mosfet(layout, *SIZES["XMrstn"])
     inv_p = mosfet(layout, *SIZES["XMrstp"])
     short_n = mosfet(layout, *SIZES["sc_swn.XMN"])
-    reset_p = mosfet(layout, *SIZES["sc_swp.XMP"])
 
     # set the p side lanes
     x_v1 = -1.2
-    x_vcmi = -2.0
     x_out = -3.355
-    x_g1 = -4.6
     x_cmfb2 = -5.6
     x_rstb = -6.9
     x_inv = -8.0
     x_rst = x_inv + gate_centre(inv_n)
     x_vdd = -8.6
     x_vss = -9.5
-    x_g2 = -9.8
+    edge = x_vss - 0.5
 
     # set the columns
     v1_x = -0.6 - width(short_n)
     out_x = v1_x - 1.0 - width(short_n)
-    g1_x = -0.85 - width(reset_p)
-    g2_x = g1_x - 0.8 - width(reset_p)
 
     # stack the tiers
     bus_y = 0.7
@@ -277,15 +273,13 @@ def sc_reset(layout):
     well_bottom = cmfb2_y + 0.55
     ntap_bottom = well_bottom + 0.35
     inv_p_bottom = ntap_bottom + 0.8
-    top_reset = inv_p_bottom + finger(inv_p) + 1.52 + finger(reset_p)
-    top_edge = top_reset + 1.5
+    top_edge = inv_p_bottom + finger(inv_p) + 1.6
     pin_y = top_edge - 0.15
 
     # tie substrate and well
-    place(cell, tap(layout, "ptap", 2 * (0.5 - x_vss), 0.5), x_vss - 0.5, ptap_bottom)
-    place(cell, tap(layout, "ntap", -2 * g2_x - 0.3, 0.5), g2_x + 0.15, ntap_bottom)
-    rect(cell, NWELL, g2_x - 0.25, well_bottom, -g2_x + 0.25, top_reset + 0.3)
-    rect(cell, LVTN, g2_x - 0.18, top_reset - finger(reset_p) - 0.18, -g2_x + 0.18, top_reset + 0.18)
+    place(cell, tap(layout, "ptap", -2 * edge, 0.5), edge, ptap_bottom)
+    place(cell, tap(layout, "ntap", -2 * edge, 0.5), edge, ntap_bottom)
+    rect(cell, NWELL, edge - 0.25, well_bottom, -edge + 0.25, inv_p_bottom + finger(inv_p) + 0.3)
     for sign in (1, -1):
         bottom_tie(cell, "vss", sign * x_vss, ptap_bottom + 0.25)
         bottom_tie(cell, "vdd", sign * x_vdd, ntap_bottom + 0.25)
@@ -294,11 +288,9 @@ def sc_reset(layout):
     inv_n_pins = upright(cell, inv_n, x_inv, ptap_top + 0.3)
     inv_p_pins = upright(cell, inv_p, x_inv, inv_p_bottom)
 
-    # place the output resets and the PMOS resets
+    # place the output resets
     v1_sw = flipped_pair(cell, short_n, v1_x, top_n)
     out_sw = flipped_pair(cell, short_n, out_x, top_n)
-    g1_sw = flipped_pair(cell, reset_p, g1_x, top_reset)
-    g2_sw = flipped_pair(cell, reset_p, g2_x, top_reset)
 
     # feed rst from the bottom edge to every output reset and the inverter
     gate = out_sw[0]["g"]
@@ -309,14 +301,11 @@ def sc_reset(layout):
     stack(cell, MET1, MET3, x_rst, centre_y(inv_p_pins["g"]))
     lane(cell, x_rst, centre_y(inv_n_pins["g"]), centre_y(inv_p_pins["g"]))
 
-    # drive the joined PMOS reset gates with rstb
+    # take rstb from the inverter drains to the top edge
     for drain in (inv_n_pins["d"], inv_p_pins["d"]):
         hline(cell, MET2, drain.left, x_rstb, centre_y(drain), drain.height())
         stack(cell, MET2, MET3, x_rstb, centre_y(drain))
-    gate = g2_sw[0]["g"]
-    hline(cell, MET1, gate.left, -gate.left, centre_y(gate), gate.height())
-    stack(cell, MET1, MET3, x_rstb, centre_y(gate))
-    lane(cell, x_rstb, centre_y(inv_n_pins["d"]), centre_y(gate))
+    pin(cell, "rstb", x_rstb, centre_y(inv_n_pins["d"]), top_edge, pin_y)
 
     # join cmfb1 across the axis and pin it there
     drain = v1_sw[0]["d"]
@@ -334,25 +323,12 @@ def sc_reset(layout):
     hline(cell, MET2, x_cmfb2 - 0.2, -x_cmfb2 + 0.2, cmfb2_y, BUS_WIDTH)
     pin(cell, "cmfb2", x_cmfb2, centre_y(out_sw[0]["d"]), top_edge, pin_y)
 
-    # bring the OTA outputs and virtual grounds to the top edge
+    # bring the OTA outputs to the top edge
     for side, sign in ((0, 1), (1, -1)):
         for device, x, net in ((v1_sw[side], x_v1, ("v1p", "v1n")), (out_sw[side], x_out, ("outp", "outn"))):
             source = device["s"]
             stack(cell, MET1, MET3, sign * x, centre_y(source))
             pin(cell, net[side], sign * x, centre_y(source), top_edge, pin_y)
-        drain = g1_sw[side]["d"]
-        stack(cell, MET2, MET3, sign * x_g1, centre_y(drain))
-        pin(cell, ("g1a", "g1b")[side], sign * x_g1, centre_y(drain), top_edge, pin_y)
-        drain = g2_sw[side]["d"]
-        stack(cell, MET2, MET3, sign * x_g2, centre_y(drain))
-        pin(cell, ("g2a", "g2b")[side], sign * x_g2, centre_y(drain), top_edge, pin_y)
-
-    # join the PMOS reset sources on vcmi
-    bar = g2_sw[0]["s"]
-    hline(cell, MET1, bar.left, -bar.left, centre_y(bar), bar.height())
-    for sign in (1, -1):
-        stack(cell, MET1, MET3, sign * x_vcmi, centre_y(bar))
-        pin(cell, "vcmi", sign * x_vcmi, centre_y(bar), top_edge, pin_y)
     return cell
 
 
@@ -495,9 +471,9 @@ def sc_cmfb(layout):
     return cell
 
 
-def sc_dummy_switch(layout, height):
-    """One PMOS switch of the dummy pair, gate and well tie on the bottom edge, plates on the top edge."""
-    cell = layout.create_cell("sc_dummy_switch")
+def sc_side_switch(layout, height):
+    """One PMOS switch beside a switch network, gate and well tie on the bottom edge, a and b on the top edge."""
+    cell = layout.create_cell("sc_side_switch")
     switch = mosfet(layout, *SIZES["sc_swp.XMP"])
     left = 0.4
     right = left + width(switch)
