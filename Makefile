@@ -4,7 +4,7 @@ CONFIG := signoff/hybrid_filter.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract channel test unit signoff bench runs crossings datasheet clean
+.PHONY: all rtl layout extract wiring channel test unit signoff bench runs crossings datasheet clean
 
 all: rtl
 
@@ -38,6 +38,10 @@ $(BUILD)/extracted/ota_folded_cascode.spice: $(BUILD)/gds/ota_folded_cascode.gds
 
 $(BUILD)/extracted/%_merged.spice: $(BUILD)/extracted/%.spice scripts/merge_fingers.py
 	python3 scripts/merge_fingers.py $< $@
+
+# Print the core's wiring capacitance on its virtual grounds and outputs
+wiring: $(BUILD)/extracted/sc_biquad_merged.spice
+	python3 scripts/wiring_caps.py $<
 
 # Run the whole channel at one corner
 channel: rtl extract

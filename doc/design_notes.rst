@@ -272,6 +272,46 @@ Booster loops on the extracted OTA
    on the extracted OTA and the boosters on the schematic (open item
    booster_extracted).
 
+Stacked core over 0.1 mm2
+   The first mirror-symmetric stack measured 185.7 by 639.2 um (0.119 mm2),
+   because sc_caps1 in 8 unit rows is 152 um wide and every bus trunk passes
+   it. sc_caps1 now takes 13 rows and sc_caps2 10 rows, both 101 um wide, and
+   the core measures 0.092 mm2. Rows also move the wiring inside an array:
+   sc_caps2 in 8 rows gave g2a 291 fF against 246 fF in 10 rows (scratch
+   runs of 23 December 2026, make extract).
+
+Clock lanes crossed between two switch networks
+   S5 and S6 face each other across their clock channel, and sc_switches_a
+   places p1 and p2 where sc_switches_b places p2 and p1, so no order of one
+   track a net kept every lane clear. Where no order exists, a channel now
+   gives each net a lower track for the lanes from below and an upper one for
+   the lanes from above, joined by the net's trunks.
+
+Via cuts merged on a shared virtual ground
+   The array's and the switch network's g1a lanes landed 0.2 um apart on one
+   track, and their via2 cuts merged into one (KLayout via2.1a_b, 8 places).
+   Only one via is now dropped for a net within 0.6 um.
+
+Via pads closer than the met3 spacing
+   A met3 pad on a via2 grows to 0.61 um for its minimum area, so on tracks
+   0.9 um apart the lanes of two nets 0.23 um apart left 0.29 um between
+   their pads (met3.2 at the reset's g1b and CMFB 2's cmref2). Tracks are now
+   1.0 um apart.
+
+Trunks side by side
+   With trunks 0.9 um apart, inn ran beside outp for 380 um and gave it
+   51 fF. Signal trunks are now 2.4 um apart, which leaves 33 fF between inn
+   and outp, mostly between C2's and CB's bottom plates inside sc_caps2, and
+   spacing of 4 or 5 um changed no net by more than 1 fF (scratch runs of
+   23 December 2026, make wiring).
+
+Virtual-ground resets in the middle of the stack
+   With every reset switch in one block between the CMFBs, each virtual
+   ground ran a trunk of about 230 um to it. The PMOS resets now sit beside S4
+   and S5, next to their virtual grounds, and only rstb runs to the
+   inverter. This took g1a from 312 to 291 fF and g2a from 245 to 228 fF
+   (scratch runs of 23 December 2026, make wiring).
+
 Offset canceller and bias
 -------------------------
 

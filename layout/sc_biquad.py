@@ -14,6 +14,7 @@ from layers import LABEL, MET2, MET3
 PORTS = ("inp", "inn", "outp", "outn", "p1", "p2", "p1b", "p2b", "p1eb", "p2eb", "rst",
          "vcm", "vcmi", "ibias_1", "ibias_2", "vdd", "vss")
 
+# Map the networks' and OTAs' pins to core nets
 S1 = {"sigp": "inp", "sign": "inn", "leftp": "c1lp", "leftn": "c1ln", "rightp": "c1rp", "rightn": "c1rn",
       "vgp": "g1a", "vgn": "g1b", "ph": "p1", "phb": "p1b", "pheb": "p1eb", "other": "p2", "otherb": "p2b"}
 S4 = {"sigp": "outn", "sign": "outp", "leftp": "c4lp", "leftn": "c4ln", "rightp": "c4rp", "rightn": "c4rn",
@@ -480,6 +481,22 @@ def sc_biquad(layout):
     return top
 
 
+def mirror_difference(layout, top):
+    """Drawn area that differs from its mirror image about the axis, and all drawn area, in um2."""
+    labels = set(LABEL.values())
+    differing = drawn = 0.0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in labels:
+            continue
+        region = kdb.Region(top.begin_shapes_rec(index))
+        region.merge()
+        mirrored = region.transformed(kdb.Trans(kdb.Trans.M90))
+        differing += (region - mirrored).area() * layout.dbu ** 2
+        drawn += region.area() * layout.dbu ** 2
+    return differing, drawn
+
+
 if __name__ == "__main__":
     output = sys.argv[1] if len(sys.argv) > 1 else "sc_biquad.gds"
     problems = capacitors.check_table()
@@ -491,5 +508,7 @@ if __name__ == "__main__":
     core = sc_biquad(layout)
     box = core.dbbox()
     print(f"sc_biquad: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height() / 1e6:.4f} mm2")
+    differing, drawn = mirror_difference(layout, core)
+    print(f"sc_biquad: {differing:.0f} of {drawn:.0f} um2 drawn differ from their mirror image")
     layout.write(output)
     print(f"wrote {output}")

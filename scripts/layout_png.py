@@ -13,7 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="?", default="build/gds/sc_biquad.gds")
     parser.add_argument("png", nargs="?", default="doc/sc_biquad_layout.png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--longest", type=int, default=1400, help="pixels along the longer side")
     args = parser.parse_args()
     if not os.path.exists(args.gds):
         print(f"layout_png: error: no layout at {args.gds}; run make layout first", file=sys.stderr)
@@ -26,8 +26,8 @@ def main():
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = int(args.width * box.height() / box.width())
-    view.save_image(args.png, args.width, height)
+    scale = args.longest / max(box.width(), box.height())
+    view.save_image(args.png, round(box.width() * scale), round(box.height() * scale))
     print(f"layout_png: wrote {args.png}, {box.width():.1f} x {box.height():.1f} um")
     return 0
 

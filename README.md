@@ -161,7 +161,7 @@ last on each.
 | offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
-| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 32 and 10 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
+| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 16 and 10 units per side, OTA 1's switched dummy pair of 10 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
 | track_hold | inp inn outp outn trk trkb | LVT transmission gates, half-size dummies, 0.5 pF hold capacitors |
 | clock_phases | clk rst p1 p2 p1b p2b p1eb p2eb | non-overlapping two-phase generator; p1eb, p2eb are the early phases, active low |
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |
@@ -180,36 +180,106 @@ clock period and 0.2 ns, and a new strobe restarts the count.
 ## Layout
 
 The SC biquad core (cell sc_biquad: both OTAs with their boosters and bias
-branches, both SC CMFBs, the five switch networks, the reset switches and
-every capacitor) is drawn by the klayout.db scripts under `layout/`, with
-devices built from the kit's layers. `layout/sc_biquad.py` places the blocks
-and routes them with straight hand-placed wires, and `make layout` writes
-`build/gds/sc_biquad.gds`.
+branches, both SC CMFBs, the five switch networks, OTA 1's dummy pair, the
+reset switches and every capacitor) is drawn by the klayout.db scripts under
+`layout/`, with devices built from the kit's layers. `layout/sc_biquad.py`
+stacks the blocks and routes them with straight hand-placed wires, and `make
+layout` writes `build/gds/sc_biquad.gds`.
 
 | Script | Draws |
 |---|---|
 | `layout/devices.py` | MOSFET rows with fingers, taps, via stacks, res_high_po |
-| `layout/ota.py` | ota_folded_cascode: common-centroid input pair with dummies, interdigitated folding sources and sinks, four boosters, bias branches |
-| `layout/switches.py` | sc_switches_a, sc_switches_b, sc_reset and sc_cmfb |
+| `layout/ota.py` | ota_folded_cascode, one function a section: bias branches, NMOS sinks, cascodes, folding sources, tail and input pair, boosters |
+| `layout/switches.py` | sc_switches_a, sc_switches_b, sc_cmfb, sc_reset and sc_side_switch (one PMOS switch beside a switch network) |
 | `layout/capacitors.py` | the 50 fF MIM unit and the arrays sc_caps1 and sc_caps2, each pair common-centroid about its half with a ring of dummy units |
 | `layout/sc_biquad.py` | the core |
 
-The blocks sit in one row with their top edges on a routing channel: OTA 1,
-the switch networks S1 and S4, CMFB 1, the reset switches, CMFB 2, the switch
-networks S5 and S6 and OTA 2. The two capacitor arrays sit above the channel
-with their pins facing down, and the clock phases, supplies and bias run in a
-bus under the row. Every block is mirror-symmetric about its own axis, with
-its p side on the left, but the core as a whole is one row and not
-mirror-symmetric about one axis. Every port is a metal label in the top
-cell. The core measures 390.2 by 221.4 um (86,379 um2, the figure sc_biquad.area_um2 of `signoff run signoff/sc_biquad.toml`).
+### Floorplan
+
+Every block is centred on one vertical axis, with the p side on the left and
+the n side on the right, so the two halves of the core are mirror images.
+The blocks are stacked from the bottom edge up in this order, and each faces
+the block it shares most nets with across a routing channel:
+
+| Block | Faces |
+|---|---|
+| sc_caps1 (CA, C1, C4, CC1, CD) | S1 |
+| S1, turned over, with the dummy pair's switches beside it | sc_caps1 below, S4 above (clocks) |
+| S4, with OTA 1's PMOS virtual-ground resets beside it | OTA 1's inputs |
+| OTA 1, turned over | S4 below, CMFB 1 above (bias and CMFB nets) |
+| CMFB 1, turned over | OTA 1 |
+| sc_reset (inverter and output resets) | CMFB 1, CMFB 2 |
+| CMFB 2 | OTA 2 |
+| OTA 2 | CMFB 2 below, S5 above (inputs) |
+| S5, turned over, with OTA 2's PMOS virtual-ground resets beside it | OTA 2 below, S6 above (clocks) |
+| S6 | sc_caps2 |
+| sc_caps2 (CB, C5, C6, C2, CC2), turned over | S6 |
+
+A net that two channels share runs on a met3 trunk beside the blocks it
+passes, a mirrored pair of trunks for a net on both sides. The virtual
+grounds get the trunks nearest the OTAs, then the outputs, the capacitor
+plates and the input, and signal trunks are kept 2.4 um apart. The clock
+phases, bias currents, vcm, vcmi, rst and the supplies enter on tracks along
+the bottom edge and run up on the outermost trunks, away from the virtual
+grounds. The switch networks face their capacitors and their virtual grounds,
+and their clocks meet in the channel between two networks. Every port is a
+metal label in the top cell.
+
+The halves differ only where a pair crosses over (the OTAs' inputs onto the
+virtual grounds, the outputs into S4 and S6 and the input into C2, each on two
+tracks of one channel), in the OTA's bias branches, in the reset inverter's
+rstb lane and in the pin of cmfb2. `make layout` prints the drawn area that
+differs from its mirror image, 1,257 of 93,768 um2 summed over the layers
+(26,067 of 85,543 um2 in the previous row floorplan). The core measures 134.7 by 686.1 um
+(92,438 um2, the figure sc_biquad.area_um2 of `signoff run
+signoff/sc_biquad.toml`), against the plan's target of 0.05 mm2. The width
+is set by sc_caps1 (101 um), which every bus trunk passes.
 
 ![Layout of the SC biquad core](doc/sc_biquad_layout.png)
 
 `scripts/layout_png.py` draws the picture above from `build/gds/sc_biquad.gds`.
+
+### Capacitor and device tables
+
+The unit count of every capacitor pair is the table CAPACITORS in
+`layout/capacitors.py`, and `make layout` compares it with the MIM instances
+of `design/sc_biquad.sp` and prints each difference. The OTA's device table
+in `layout/ota.py` is compared with `design/ota_folded_cascode.sp` the same
+way, and its finger counts set the rows that `ota.py` draws. A change of
+units or fingers in a netlist is drawn after the same change in the table.
+Each array's ROWS entry sets its unit rows, which set its width.
+
+### Checks and extracted figures
+
 `signoff/sc_biquad.toml` judges the core alone: DRC in KLayout and Magic, LVS
 against `design/sc_biquad.sp`, and the row sc_rejection_11mhz from the bench
 sc_tones on the extracted netlist. Its fault `tests/faults/c2_unit.patch`
-leaves a unit of C2 off each side of the array, which LVS must catch.
+leaves a unit of C2 off each side of the array, which LVS must catch. The figures
+below come from `signoff run signoff/sc_biquad.toml` on commit de7e72d
+(SIGNOFF PASS, DRC and LVS clean, the fault caught by LVS).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SC biquad alone, 1 MHz over 11 MHz (sc_tones, extracted, 32 dB or more) | 43.96 dB | 47.20 dB | 46.76 dB |
+
+The extracted wiring capacitance of each net, every capacitor of Magic's
+merged netlist on that net summed (`make wiring`), is given below for the
+previous row floorplan and for this one. The middle column is this floorplan
+drawn for the previous netlist (OTA 1's fixed capacitors at 32 units, no
+dummy pair, sc_caps1 in 12 rows), a scratch run of 23 December 2026.
+
+| Net | Row floorplan | Stack, previous netlist | Stack |
+|---|---|---|---|
+| g1a, g1b | 281.2, 283.8 fF | 241.3, 242.6 fF | 291.4, 293.1 fF |
+| g2a, g2b | 293.5, 292.9 fF | 228.1, 228.6 fF | 228.1, 228.6 fF |
+| v1p, v1n | 424.3, 419.7 fF | 459.0, 459.5 fF | 382.7, 383.2 fF |
+| outp, outn | 347.1, 355.3 fF | 360.4, 358.9 fF | 360.4, 358.9 fF |
+
+Most of it lies inside the arrays, where each top plate meets the vss mesh
+and the bottom plates of its neighbours (g1a takes 120 fF to vss and 78 fF to
+v1p, and C2's bottom plates give inn 33 fF to outp). The outputs run the
+length of the core, because v1 feeds S5 in the upper stage and out feeds S4
+in the lower one.
 
 The channel's configuration gives sc_biquad and ota_folded_cascode their
 layouts, so every bench that holds them simulates their extracted netlists
