@@ -1,5 +1,6 @@
 """Gain-boosted folded-cascode OTA"""
 
+import functools
 import math
 import os
 import re
@@ -14,20 +15,23 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "desi
 
 # List every transistor as drawn: subcircuit, instance, kind, L, finger width,
 # fingers and whether it belongs to the main branch, which follows the scale.
+# A main-branch device takes its finger count from its W in the schematic, so
+# None stands in its fingers column. The other rows are drawn for the counts
+# given here.
 TRANSISTORS = [
-    ("ota_folded_cascode_core", "XMTAIL", "nfet_01v8", 0.5, 2.0, 66, True),
-    ("ota_folded_cascode_core", "XMINP", "nfet_01v8", 0.18, 10.0, 10, True),
-    ("ota_folded_cascode_core", "XMINN", "nfet_01v8", 0.18, 10.0, 10, True),
-    ("ota_folded_cascode_core", "XMFP", "pfet_01v8", 0.5, 4.0, 70, True),
-    ("ota_folded_cascode_core", "XMFN", "pfet_01v8", 0.5, 4.0, 70, True),
-    ("ota_folded_cascode_core", "XMCPP", "pfet_01v8_lvt", 0.35, 10.0, 8, True),
-    ("ota_folded_cascode_core", "XMCPN", "pfet_01v8_lvt", 0.35, 10.0, 8, True),
-    ("ota_folded_cascode_core", "XMCNP", "nfet_01v8", 0.15, 10.0, 3, True),
-    ("ota_folded_cascode_core", "XMCNN", "nfet_01v8", 0.15, 10.0, 3, True),
-    ("ota_folded_cascode_core", "XMSP", "nfet_01v8", 0.5, 2.0, 19, True),
-    ("ota_folded_cascode_core", "XMSN", "nfet_01v8", 0.5, 2.0, 19, True),
-    ("ota_folded_cascode_core", "XMCMP", "nfet_01v8", 0.5, 2.0, 18, True),
-    ("ota_folded_cascode_core", "XMCMN", "nfet_01v8", 0.5, 2.0, 18, True),
+    ("ota_folded_cascode_core", "XMTAIL", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMINP", "nfet_01v8", 0.18, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMINN", "nfet_01v8", 0.18, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMFP", "pfet_01v8", 0.5, 4.0, None, True),
+    ("ota_folded_cascode_core", "XMFN", "pfet_01v8", 0.5, 4.0, None, True),
+    ("ota_folded_cascode_core", "XMCPP", "pfet_01v8_lvt", 0.35, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMCPN", "pfet_01v8_lvt", 0.35, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMCNP", "nfet_01v8", 0.15, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMCNN", "nfet_01v8", 0.15, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMSP", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMSN", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMCMP", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMCMN", "nfet_01v8", 0.5, 2.0, None, True),
     ("ota_folded_cascode_core", "XMB1C", "nfet_01v8", 0.5, 2.0, 1, False),
     ("ota_folded_cascode_core", "XMB1", "nfet_01v8", 0.5, 2.0, 1, False),
     ("ota_folded_cascode_core", "XMB2", "pfet_01v8", 0.5, 4.0, 1, False),
@@ -68,6 +72,7 @@ SPINE = 0.4
 SLOT = 0.8
 
 
+@functools.lru_cache(maxsize=None)
 def schematic_devices(path=SCHEMATIC):
     """Transistors and resistors of each subcircuit: {(subckt, name): (model, W, L)}."""
     found = {}
@@ -94,14 +99,21 @@ def check_table(path=SCHEMATIC):
     found = schematic_devices(path)
     problems = []
     drawn = set()
-    for subckt, name, kind, length, finger, fingers, _ in TRANSISTORS:
+    for subckt, name, kind, length, finger, count, _ in TRANSISTORS:
         drawn.add((subckt, name))
         model, width, gate = found.get((subckt, name), (None, None, None))
         if model is None:
             problems.append("%s %s is not in the schematic" % (subckt, name))
-        elif model != kind or abs(width - finger * fingers) > 1e-6 or abs(gate - length) > 1e-6:
+            continue
+        if count is None:
+            count = max(1, round(width / finger))
+            partner = found.get((subckt, name[:-1] + "P"))
+            if name.endswith("N") and partner and abs(partner[1] - width) > 1e-6:
+                problems.append("%s %s: W=%g, but the drawing follows %sP, W=%g"
+                                % (subckt, name, width, name[:-1], partner[1]))
+        if model != kind or abs(width - finger * count) > 1e-6 or abs(gate - length) > 1e-6:
             problems.append("%s %s: drawn %s W=%g L=%g, schematic %s W=%g L=%g"
-                            % (subckt, name, kind, finger * fingers, length, model, width, gate))
+                            % (subckt, name, kind, finger * count, length, model, width, gate))
     for name, length in RESISTORS.items():
         drawn.add(("ota_folded_cascode_core", name))
         model, width, body = found.get(("ota_folded_cascode_core", name), (None, None, None))
@@ -117,7 +129,11 @@ def fingers(name, scale, subckt="ota_folded_cascode_core", even=False):
     """Finger count of a transistor at the given main-branch scale."""
     for entry in TRANSISTORS:
         if entry[0] == subckt and entry[1] == name:
-            count = entry[5] * scale if entry[6] else entry[5]
+            if entry[5] is None:
+                _, width, _ = schematic_devices()[(subckt, name)]
+                count = width / entry[4] * scale
+            else:
+                count = entry[5] * scale if entry[6] else entry[5]
             count = int(math.floor(count + 0.5))
             if even and count % 2:
                 count += 1

@@ -243,10 +243,13 @@ is set by sc_caps1 (101 um), which every bus trunk passes.
 
 The unit count of every capacitor pair is the table CAPACITORS in
 `layout/capacitors.py`, and `make layout` compares it with the MIM instances
-of `design/sc_biquad.sp` and prints each difference. The OTA's device table
-in `layout/ota.py` is compared with `design/ota_folded_cascode.sp` the same
-way, and its finger counts set the rows that `ota.py` draws. A change of
-units or fingers in a netlist is drawn after the same change in the table.
+of `design/sc_biquad.sp` and prints each difference. A change of units in
+the netlist is drawn after the same change in the table. The OTA's main
+branch (tail, input pair, folding sources, cascodes and sinks) takes its
+finger counts from the widths in `design/ota_folded_cascode.sp`, so a change
+of W and nf there is drawn with no edit. The booster and bias rows are drawn
+for the counts in the device table of `layout/ota.py`, which `make layout`
+compares with the schematic.
 Each array's ROWS entry sets its unit rows, which set its width.
 
 ### Checks and extracted figures
