@@ -18,7 +18,7 @@ $(BUILD)/rtl/mode_sequencer.vvp: rtl/mode_sequencer.sv
 PYTHON_EXE ?= python3
 layout: $(BUILD)/gds/sc_biquad.gds $(BUILD)/gds/ota_folded_cascode.gds
 
-$(BUILD)/gds/sc_biquad.gds: layout/*.py
+$(BUILD)/gds/sc_biquad.gds: layout/*.py design/sc_biquad.sp design/ota_folded_cascode.sp
 	mkdir -p $(dir $@)
 	cd layout && $(PYTHON_EXE) sc_biquad.py ../$@
 
