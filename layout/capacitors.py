@@ -17,8 +17,8 @@ CAPACITORS = {
         ("CA", 32, "g1a", "g1b", "v1p", "v1n"),
         ("C1", 9, "c1rp", "c1rn", "c1lp", "c1ln"),
         ("C4", 9, "c4rp", "c4rn", "c4lp", "c4ln"),
-        ("CC1", 16, "v1p", "v1n", "vss", "vss"),
-        ("CD", 10, "dp", "dn", "vss", "vss"),
+        ("CC1", 12, "v1p", "v1n", "vss", "vss"),
+        ("CD", 7, "dp", "dn", "vss", "vss"),
     ],
     "sc_caps2": [
         ("CB", 30, "g2a", "g2b", "outp", "outn"),
@@ -30,7 +30,7 @@ CAPACITORS = {
 }
 
 # set unit rows of each half, dummies not counted
-ROWS = {"sc_caps1": 13, "sc_caps2": 10}
+ROWS = {"sc_caps1": 12, "sc_caps2": 10}
 
 # size the unit
 UNIT_SIDE = 4.85
