@@ -3,19 +3,19 @@
 .subckt ota_booster_n sense ref out pbias nbias vbncas vdd vss
 
 * input pair
-XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, 360 MHz loop crossover
-XM1 fold1 sense tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT, senses a node 0.27 V above vss
-XM2 fold2 ref tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT, senses a node 0.27 V above vss
+XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 40 uA, damps the booster loop
+XM1 fold1 sense tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ LVT, senses a node 0.27 V above vss
+XM2 fold2 ref tail tail sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ LVT, senses a node 0.27 V above vss
 
 * fold into NMOS cascodes
-XMS1 fold1 nbias vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA, 5 uA left in the cascode
-XMS2 fold2 nbias vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA, 5 uA left in the cascode
+XMS1 fold1 nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA, 20 uA left in the cascode
+XMS2 fold2 nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA, 20 uA left in the cascode
 XMC1 out vbncas fold1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, folding pole above 1 GHz
 XMC2 mirror vbncas fold2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, folding pole above 1 GHz
 
 * mirror load
-XML1 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT keeps XMC2 saturated at ss_cold
-XML2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT keeps XMC2 saturated at ss_cold
+XML1 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ LVT keeps XMC2 saturated at ss_cold
+XML2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ LVT keeps XMC2 saturated at ss_cold
 .ends ota_booster_n
 
 .subckt ota_booster_p sense ref out pbias nbias vbpcas vdd vss
@@ -26,14 +26,14 @@ XM1 fold1 sense tail vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as
 XM2 fold2 ref tail vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ LVT, gm/Id 22 at 15 uA
 
 * fold into PMOS cascodes
-XMS1 fold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 30 uA, 15 uA left in the cascode
-XMS2 fold2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 30 uA, 15 uA left in the cascode
-XMC1 out vbpcas fold1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA, folding pole near 1.5 GHz
-XMC2 mirror vbpcas fold2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA, folding pole near 1.5 GHz
+XMS1 fold1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 60 uA, 45 uA left in the cascode
+XMS2 fold2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 60 uA, 45 uA left in the cascode
+XMC1 out vbpcas fold1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 45 uA, folding pole near 1.5 GHz
+XMC2 mirror vbpcas fold2 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 45 uA, folding pole near 1.5 GHz
 
 * mirror load
-XML1 out mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror pole near 2 GHz
-XML2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror pole near 2 GHz
+XML1 out mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, mirror pole well above the booster crossover
+XML2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, mirror pole well above the booster crossover
 .ends ota_booster_p
 
 .subckt ota_folded_cascode_core inp inn outp outn cmfbp cmfbn ibias gatenp gatenn gatepp gatepn foldnp foldnn foldpp foldpn refn refp nbias pbias vbpcas vdd vss

@@ -9,7 +9,7 @@ import sys
 import klayout.db as kdb
 
 from devices import Device, finger_row, label, place, rect, resistor, snap, tap, via_stack
-from layers import MET1, MET2, MET3, NSDM, NWELL, RPM
+from layers import MET1, MET2, MET3, NSDM, NWELL, PSDM, RPM
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "ota_folded_cascode.sp")
 
@@ -45,24 +45,24 @@ TRANSISTORS = [
     ("ota_folded_cascode_core", "XMB6C", "pfet_01v8", 0.5, 4.0, 1, False),
     ("ota_folded_cascode_core", "XMB7C", "nfet_01v8", 0.5, 2.0, 1, False),
     ("ota_folded_cascode_core", "XMB7", "nfet_01v8", 0.5, 2.0, 1, False),
-    ("ota_booster_n", "XMT", "pfet_01v8", 0.5, 4.0, 2, False),
-    ("ota_booster_n", "XM1", "pfet_01v8_lvt", 0.5, 4.0, 2, False),
-    ("ota_booster_n", "XM2", "pfet_01v8_lvt", 0.5, 4.0, 2, False),
-    ("ota_booster_n", "XMS1", "nfet_01v8", 0.5, 3.0, 1, False),
-    ("ota_booster_n", "XMS2", "nfet_01v8", 0.5, 3.0, 1, False),
+    ("ota_booster_n", "XMT", "pfet_01v8", 0.5, 4.0, 4, False),
+    ("ota_booster_n", "XM1", "pfet_01v8_lvt", 0.5, 4.0, 4, False),
+    ("ota_booster_n", "XM2", "pfet_01v8_lvt", 0.5, 4.0, 4, False),
+    ("ota_booster_n", "XMS1", "nfet_01v8", 0.5, 2.0, 4, False),
+    ("ota_booster_n", "XMS2", "nfet_01v8", 0.5, 2.0, 4, False),
     ("ota_booster_n", "XMC1", "nfet_01v8", 0.15, 2.0, 1, False),
     ("ota_booster_n", "XMC2", "nfet_01v8", 0.15, 2.0, 1, False),
-    ("ota_booster_n", "XML1", "pfet_01v8_lvt", 0.5, 1.0, 1, False),
-    ("ota_booster_n", "XML2", "pfet_01v8_lvt", 0.5, 1.0, 1, False),
+    ("ota_booster_n", "XML1", "pfet_01v8_lvt", 0.5, 1.0, 4, False),
+    ("ota_booster_n", "XML2", "pfet_01v8_lvt", 0.5, 1.0, 4, False),
     ("ota_booster_p", "XMT", "nfet_01v8", 0.5, 2.0, 3, False),
     ("ota_booster_p", "XM1", "nfet_01v8_lvt", 0.15, 6.0, 2, False),
     ("ota_booster_p", "XM2", "nfet_01v8_lvt", 0.15, 6.0, 2, False),
-    ("ota_booster_p", "XMS1", "pfet_01v8", 0.5, 4.0, 3, False),
-    ("ota_booster_p", "XMS2", "pfet_01v8", 0.5, 4.0, 3, False),
-    ("ota_booster_p", "XMC1", "pfet_01v8", 0.15, 4.0, 1, False),
-    ("ota_booster_p", "XMC2", "pfet_01v8", 0.15, 4.0, 1, False),
-    ("ota_booster_p", "XML1", "nfet_01v8", 0.5, 2.0, 1, False),
-    ("ota_booster_p", "XML2", "nfet_01v8", 0.5, 2.0, 1, False),
+    ("ota_booster_p", "XMS1", "pfet_01v8", 0.5, 4.0, 6, False),
+    ("ota_booster_p", "XMS2", "pfet_01v8", 0.5, 4.0, 6, False),
+    ("ota_booster_p", "XMC1", "pfet_01v8", 0.15, 4.0, 3, False),
+    ("ota_booster_p", "XMC2", "pfet_01v8", 0.15, 4.0, 3, False),
+    ("ota_booster_p", "XML1", "nfet_01v8", 0.15, 2.0, 1, False),
+    ("ota_booster_p", "XML2", "nfet_01v8", 0.15, 2.0, 1, False),
 ]
 
 # list res_high_po bodies, 0.69 um wide
@@ -279,6 +279,25 @@ def cached(build):
     return wrapper
 
 
+def paired(first, shared, second, count):
+    """Strips of two devices of count fingers each, first on the outer strips and both on shared between."""
+    strips = [first]
+    for index in range(count):
+        strips += [shared, second if index % 2 == 0 else first]
+    return strips
+
+
+def row_width(device):
+    """Diffusion width of a finger row."""
+    info = device.info
+    return len(info["gates"]) * (info["l"] + 0.29) + 0.29
+
+
+def centred(device, middle):
+    """Left edge that centres a finger row's diffusion on middle."""
+    return snap(middle - row_width(device) / 2)
+
+
 def finish_booster(block, x, height, cascode, inner):
     """Run a booster's full-height port spines and its inner spines, then label the ports."""
     ports = ("vss", "nbias", cascode, "out", "sense", "ref", "pbias", "vdd")
@@ -307,10 +326,10 @@ def booster_n(layout):
 
     # place sinks on a tap
     block.strip("ptap", "vss", 0, width, 0)
-    sink = finger_row(layout, "bn_sink", "nfet_01v8", 0.5, 3.0, ["fold1", "vss", "fold2"], ["nbias"] * 2,
-                      tracks={"fold1": [(2.2, 1)], "fold2": [(0.8, 1)]}, ends={"vss": "bottom"},
+    sink = finger_row(layout, "bn_sink", "nfet_01v8", 0.5, 2.0, paired("fold1", "vss", "fold2", 4),
+                      ["nbias"] * 8, tracks={"fold1": [(1.5, 1)], "fold2": [(0.5, 1)]}, ends={"vss": "bottom"},
                       local=("fold1", "fold2", "vss"))
-    block.add(sink, half - 0.935, 0.95, reach=full)
+    block.add(sink, centred(sink, half), 0.95, reach=full)
 
     # place cascodes side by side
     cascode1 = finger_row(layout, "bn_cascode1", "nfet_01v8", 0.15, 2.0, ["out", "fold1"], ["vbncas"],
@@ -323,22 +342,22 @@ def booster_n(layout):
 
     # place the pair in its well
     block.strip("ntap", "tail", 0, width, 7.9)
-    pair = finger_row(layout, "bn_pair", "pfet_01v8_lvt", 0.5, 4.0, ["fold1", "tail", "fold2", "tail", "fold1"],
-                      ["sense", "ref", "ref", "sense"],
+    pair = finger_row(layout, "bn_pair", "pfet_01v8_lvt", 0.5, 4.0, paired("fold1", "tail", "fold2", 4),
+                      ["sense", "ref", "ref", "sense"] * 2,
                       tracks={"fold1": [(0.6, 1)], "tail": [(2.0, 1)], "fold2": [(3.4, 1)]},
                       local=("fold1", "fold2"))
-    block.add(pair, half - 1.725, 9.3, reach=full)
+    block.add(pair, centred(pair, half), 9.3, reach=full)
     well(block.cell, [kdb.DBox(0, 7.9, width, 13.3)])
 
     # place loads and tail source
     block.strip("ntap", "vdd", 0, width, 14.95)
-    load = finger_row(layout, "bn_load", "pfet_01v8_lvt", 0.5, 1.0, ["out", "vdd", "mirror"], ["mirror"] * 2,
-                      tracks={"out": [(0.27, 1)], "mirror": [(0.73, 1)]}, ends={"vdd": "bottom"},
+    load = finger_row(layout, "bn_load", "pfet_01v8_lvt", 0.5, 1.0, paired("out", "vdd", "mirror", 4),
+                      ["mirror"] * 8, tracks={"out": [(0.27, 1)], "mirror": [(0.73, 1)]}, ends={"vdd": "bottom"},
                       local=("out", "mirror"))
-    block.add(load, half - 0.935, 15.9, reach=full)
-    source = finger_row(layout, "bn_tail", "pfet_01v8", 0.5, 4.0, ["vdd", "tail", "vdd"], ["pbias"] * 2,
+    block.add(load, centred(load, half), 15.9, reach=full)
+    source = finger_row(layout, "bn_tail", "pfet_01v8", 0.5, 4.0, ["vdd", "tail"] * 2 + ["vdd"], ["pbias"] * 4,
                         tracks={"tail": [(2.0, 1)]}, ends={"vdd": "bottom"}, local=("tail", "vdd"))
-    block.add(source, half - 0.935, 18.2, reach=full)
+    block.add(source, centred(source, half), 18.2, reach=full)
     well(block.cell, [kdb.DBox(0, 14.95, width, 22.2)])
     height = 22.75
 
@@ -350,7 +369,7 @@ def booster_n(layout):
 def booster_p(layout):
     """Booster of the PMOS cascodes: NMOS LVT pair folded into PMOS cascodes."""
     block = Block(layout, "ota_booster_p")
-    width = slot(11) + SLOT / 2
+    width = slot(12) + SLOT / 2
     half = snap(width / 2)
     full = (0, width)
     order = ["vss", "nbias", "vbpcas", "fold1", "out", "ref", "mirror", "fold2", "tail", "sense", "pbias", "vdd"]
@@ -361,10 +380,10 @@ def booster_p(layout):
     sink = finger_row(layout, "bp_tail", "nfet_01v8", 0.5, 2.0, ["vss", "tail", "vss", "tail"], ["nbias"] * 3,
                       tracks={"tail": [(1.0, 1)]}, ends={"vss": "bottom"}, local=("tail", "vss"))
     block.add(sink, half - 1.33, 0.95, reach=full)
-    load = finger_row(layout, "bp_load", "nfet_01v8", 0.5, 2.0, ["out", "vss", "mirror"], ["mirror"] * 2,
+    load = finger_row(layout, "bp_load", "nfet_01v8", 0.15, 2.0, ["out", "vss", "mirror"], ["mirror"] * 2,
                       tracks={"out": [(1.5, 1)], "mirror": [(0.5, 1)]}, ends={"vss": "bottom"},
                       local=("out", "mirror"))
-    block.add(load, half - 0.935, 5.2, reach=full)
+    block.add(load, centred(load, half), 5.2, reach=full)
 
     # place the pair
     pair = finger_row(layout, "bp_pair", "nfet_01v8_lvt", 0.15, 6.0, ["fold1", "tail", "fold2", "tail", "fold1"],
@@ -374,19 +393,22 @@ def booster_p(layout):
     block.add(pair, half - 1.025, 8.75, reach=full)
 
     # place cascodes and folding sources
-    cascode1 = finger_row(layout, "bp_cascode1", "pfet_01v8", 0.15, 4.0, ["out", "fold1"], ["vbpcas"],
+    cascode1 = finger_row(layout, "bp_cascode1", "pfet_01v8", 0.15, 4.0, ["out", "fold1"] * 2, ["vbpcas"] * 3,
                           tracks={"out": [(3.0, 1)], "fold1": [(1.0, 1)]}, local=("out", "fold1"))
-    cascode2 = finger_row(layout, "bp_cascode2", "pfet_01v8", 0.15, 4.0, ["fold2", "mirror"], ["vbpcas"],
+    cascode2 = finger_row(layout, "bp_cascode2", "pfet_01v8", 0.15, 4.0, ["fold2", "mirror"] * 2, ["vbpcas"] * 3,
                           tracks={"fold2": [(1.0, 1)], "mirror": [(3.0, 1)]}, local=("fold2", "mirror"))
-    block.add(cascode1, x["out"] - 0.365, 15.8, reach=(0, 4.3))
-    block.add(cascode2, x["mirror"] - 0.365, 15.8, reach=(4.5, width))
+    block.add(cascode1, snap(4.25 - row_width(cascode1)), 15.8, reach=(0, 4.3))
+    block.add(cascode2, 4.55, 15.8, reach=(4.5, width))
+
+    # Join the two cascodes' implants, whose edges would otherwise sit closer than psdm.1 allows.
+    rect(block.cell, PSDM, snap(4.25 - row_width(cascode1)) - 0.125, 15.675, 4.55 + row_width(cascode2) + 0.125,
+         19.925)
     block.wire("vbpcas", MET1, 0, 20.02, width, 20.31)
     block.strip("ntap", "vdd", 0, width, 20.55)
-    sources = finger_row(layout, "bp_source", "pfet_01v8", 0.5, 4.0,
-                         ["fold1", "vdd", "fold2", "vdd", "fold1", "vdd", "fold2"], ["pbias"] * 6,
-                         tracks={"fold1": [(1.0, 1)], "fold2": [(3.0, 1)]}, ends={"vdd": "bottom"},
+    sources = finger_row(layout, "bp_source", "pfet_01v8", 0.5, 4.0, paired("fold1", "vdd", "fold2", 6),
+                         ["pbias"] * 12, tracks={"fold1": [(1.0, 1)], "fold2": [(3.0, 1)]}, ends={"vdd": "bottom"},
                          local=("fold1", "fold2", "vdd"))
-    block.add(sources, half - 2.515, 21.5, reach=full)
+    block.add(sources, centred(sources, half), 21.5, reach=full)
     well(block.cell, [kdb.DBox(0, 15.8, width, 25.5)])
     height = 26.05
 
