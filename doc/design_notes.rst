@@ -309,8 +309,14 @@ Virtual-ground resets in the middle of the stack
    With every reset switch in one block between the CMFBs, each virtual
    ground ran a trunk of about 230 um to it. The PMOS resets now sit beside S4
    and S5, next to their virtual grounds, and only rstb runs to the
-   inverter. This took g1a from 312 to 291 fF and g2a from 245 to 228 fF
-   (scratch runs of 23 December 2026, make wiring).
+   inverter. This took g1a from 312 to 291 fF and g2a from 245 to 228 fF,
+   with the dummy pair at 10 units (scratch runs of 23 December 2026, make
+   wiring).
+
+Booster cascode implants too close
+   With three fingers each, the PMOS booster's two cascode rows left their
+   p implant edges 0.05 um apart (KLayout psdm.1, 4 places). One implant now
+   covers both rows.
 
 Offset canceller and bias
 -------------------------

@@ -151,9 +151,9 @@ above with the core extracted.
 
 ![Layout of the SC biquad core](sc_biquad_layout.png)
 
-The drawn SC biquad core, 134.7 by 686.1 um (92,438 um2), mirror-symmetric
+The drawn SC biquad core, 134.7 by 679.4 um (91,535 um2), mirror-symmetric
 about its differential axis, which passes DRC in KLayout and Magic and LVS
-(`signoff run signoff/sc_biquad.toml` on commit de7e72d).
+(`signoff run signoff/sc_biquad.toml` on commit 3db7587).
 
 ## What is not met
 
