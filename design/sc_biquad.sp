@@ -45,13 +45,13 @@ Xota1 g1b g1a v1p v1n cmfb1 cmref1 ibias_1 vdd vss ota_folded_cascode
 Xcmfb1 v1p v1n cmfb1 cmref1 vcm p1 p2 p1b p2b vdd vss sc_cmfb
 XCAp g1a v1p sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=32 $ 1.6 pF, 32 units of 50 fF; C1, C4 and C2 set the zero pair near 11 MHz against it
 XCAn g1b v1n sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=32 $ 1.6 pF
-XCcomp1p v1p vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=12 $ 0.6 pF, the rest of the p2 load that the dummy pair does not give
-XCcomp1n v1n vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=12 $ 0.6 pF
+XCcomp1p v1p vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=16 $ 0.8 pF, the rest of the p2 load that the dummy pair does not give
+XCcomp1n v1n vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=16 $ 0.8 pF
 
 * Dummy pair on OTA 1's virtual grounds, closed on p2 and floating on p1. It is
 * never reset, because a reset would add a kT/C sample every period.
-XCDp dp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=7 $ 0.35 pF, about an equal OTA 1 crossover in both phases
-XCDn dn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=7 $ 0.35 pF
+XCDp dp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=5 $ 0.25 pF, about an equal OTA 1 crossover in both phases
+XCDn dn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=5 $ 0.25 pF
 Xsdp dp g1a p2b vdd sc_swp
 Xsdn dn g1b p2b vdd sc_swp
 

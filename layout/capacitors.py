@@ -17,8 +17,8 @@ CAPACITORS = {
         ("CA", 32, "g1a", "g1b", "v1p", "v1n"),
         ("C1", 9, "c1rp", "c1rn", "c1lp", "c1ln"),
         ("C4", 9, "c4rp", "c4rn", "c4lp", "c4ln"),
-        ("CC1", 12, "v1p", "v1n", "vss", "vss"),
-        ("CD", 7, "dp", "dn", "vss", "vss"),
+        ("CC1", 16, "v1p", "v1n", "vss", "vss"),
+        ("CD", 5, "dp", "dn", "vss", "vss"),
     ],
     "sc_caps2": [
         ("CB", 30, "g2a", "g2b", "outp", "outn"),
@@ -30,7 +30,7 @@ CAPACITORS = {
 }
 
 # set unit rows of each half, dummies not counted
-ROWS = {"sc_caps1": 12, "sc_caps2": 10}
+ROWS = {"sc_caps1": 11, "sc_caps2": 10}
 
 # size the unit
 UNIT_SIDE = 4.85
@@ -247,14 +247,17 @@ def half_plan(name):
         counts[cap[2]] = counts.get(cap[2], 0) + cap[1]
 
     # widen the half until two top nets per column suffice
+    # Spare units may share a column with a net that has a plate on vss before the half is widened, because that
+    # puts only ground beside ground.
+    relaxed = {pair for pair in forbidden if SPARE not in pair}
     plan = None
     narrowest = -(-total // rows)
     for columns in range(narrowest, narrowest + 4):
         trial = dict(counts)
         if rows * columns > total:
             trial[SPARE] = rows * columns - total
-        for symmetric in (True, False):
-            plan = column_plan(trial, rows, columns, forbidden, symmetric)
+        for rules, symmetric in ((forbidden, True), (forbidden, False), (relaxed, True), (relaxed, False)):
+            plan = column_plan(trial, rows, columns, rules, symmetric)
             if plan is not None:
                 break
         if plan is not None:
