@@ -275,10 +275,18 @@ Booster loops on the extracted OTA
 Stacked core over 0.1 mm2
    The first mirror-symmetric stack measured 185.7 by 639.2 um (0.119 mm2),
    because sc_caps1 in 8 unit rows is 152 um wide and every bus trunk passes
-   it. sc_caps1 now takes 13 rows and sc_caps2 10 rows, both 101 um wide, and
-   the core measures 0.092 mm2. Rows also move the wiring inside an array:
+   it. sc_caps1 took 12 or 13 rows and sc_caps2 10 rows, both 101 um wide, and
+   the core measures 0.091 mm2. Rows also move the wiring inside an array:
    sc_caps2 in 8 rows gave g2a 291 fF against 246 fF in 10 rows (scratch
    runs of 23 December 2026, make extract).
+
+No plan for sc_caps1 in 12 rows
+   With the dummy pair at 5 units and OTA 1's fixed capacitors at 16, the 71
+   units of a half found no column plan in 7 columns, because the 13 spare
+   units could share no column with v1p or dp, whose other plates are vss,
+   and the array grew to 9 columns (127 um). A spare unit may now share a
+   column with such a net before the half is widened, and sc_caps1 takes
+   11 rows in 7 columns (101 um).
 
 Clock lanes crossed between two switch networks
    S5 and S6 face each other across their clock channel, and sc_switches_a

@@ -161,7 +161,7 @@ last on each.
 | offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
-| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 12 and 10 units per side, OTA 1's switched dummy pair of 7 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
+| sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 16 and 10 units per side, OTA 1's switched dummy pair of 5 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
 | track_hold | inp inn outp outn trk trkb | LVT transmission gates, half-size dummies, 0.5 pF hold capacitors |
 | clock_phases | clk rst p1 p2 p1b p2b p1eb p2eb | non-overlapping two-phase generator; p1eb, p2eb are the early phases, active low |
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |
@@ -229,9 +229,9 @@ The halves differ only where a pair crosses over (the OTAs' inputs onto the
 virtual grounds, the outputs into S4 and S6 and the input into C2, each on two
 tracks of one channel), in the OTA's bias branches, in the reset inverter's
 rstb lane and in the pin of cmfb2. `make layout` prints the drawn area that
-differs from its mirror image, 1,257 of 92,870 um2 summed over the layers
-(26,067 of 85,543 um2 in the previous row floorplan). The core measures 134.7 by 679.4 um
-(91,535 um2, the figure sc_biquad.area_um2 of `signoff run
+differs from its mirror image, 1,257 of 91,164 um2 summed over the layers
+(26,067 of 85,543 um2 in the previous row floorplan). The core measures 134.7 by 672.7 um
+(90,632 um2, the figure sc_biquad.area_um2 of `signoff run
 signoff/sc_biquad.toml`), against the plan's target of 0.05 mm2. The width
 is set by sc_caps1 (101 um), which every bus trunk passes.
 
@@ -258,29 +258,29 @@ Each array's ROWS entry sets its unit rows, which set its width.
 against `design/sc_biquad.sp`, and the row sc_rejection_11mhz from the bench
 sc_tones on the extracted netlist. Its fault `tests/faults/c2_unit.patch`
 leaves a unit of C2 off each side of the array, which LVS must catch. The figures
-below come from `signoff run signoff/sc_biquad.toml` on commit 3db7587
+below come from `signoff run signoff/sc_biquad.toml` on commit f4262e1
 (SIGNOFF PASS, DRC and LVS clean, the fault caught by LVS).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SC biquad alone, 1 MHz over 11 MHz (sc_tones, extracted, 32 dB or more) | 42.63 dB | 45.65 dB | 43.79 dB |
+| SC biquad alone, 1 MHz over 11 MHz (sc_tones, extracted, 32 dB or more) | 41.81 dB | 44.70 dB | 42.99 dB |
 
 The extracted wiring capacitance of each net, every capacitor of Magic's
 merged netlist on that net summed (`make wiring`), is given below for the
-row floorplan of commit 054dfc6 and for this one on commit 3db7587. The
+row floorplan of commit 054dfc6 and for this one on commit f4262e1. The
 middle column is this floorplan
 drawn for the previous netlist (OTA 1's fixed capacitors at 32 units, no
 dummy pair, sc_caps1 in 12 rows), a scratch run of 23 December 2026.
 
 | Net | Row floorplan | Stack, previous netlist | Stack |
 |---|---|---|---|
-| g1a, g1b | 281.2, 283.8 fF | 241.3, 242.6 fF | 269.6, 271.3 fF |
+| g1a, g1b | 281.2, 283.8 fF | 241.3, 242.6 fF | 279.3, 281.0 fF |
 | g2a, g2b | 293.5, 292.9 fF | 228.1, 228.6 fF | 228.1, 228.6 fF |
-| v1p, v1n | 424.3, 419.7 fF | 459.0, 459.5 fF | 331.7, 332.2 fF |
+| v1p, v1n | 424.3, 419.7 fF | 459.0, 459.5 fF | 368.1, 368.6 fF |
 | outp, outn | 347.1, 355.3 fF | 360.4, 358.9 fF | 360.4, 358.9 fF |
 
 Most of it lies inside the arrays, where each top plate meets the vss mesh
-and the bottom plates of its neighbours (g1a takes 93 fF to vss and 77 fF to
+and the bottom plates of its neighbours (g1a takes 100 fF to vss and 78 fF to
 v1p, and C2's bottom plates give inn 33 fF to outp). The outputs run the
 length of the core, because v1 feeds S5 in the upper stage and out feeds S4
 in the lower one.

@@ -151,9 +151,9 @@ above with the core extracted.
 
 ![Layout of the SC biquad core](sc_biquad_layout.png)
 
-The drawn SC biquad core, 134.7 by 679.4 um (91,535 um2), mirror-symmetric
+The drawn SC biquad core, 134.7 by 672.7 um (90,632 um2), mirror-symmetric
 about its differential axis, which passes DRC in KLayout and Magic and LVS
-(`signoff run signoff/sc_biquad.toml` on commit 3db7587).
+(`signoff run signoff/sc_biquad.toml` on commit f4262e1).
 
 ## What is not met
 
@@ -166,7 +166,7 @@ These stand in `signoff/pending` and are printed by every CI run.
 | OTA margins at the crossing of ss transistors with low resistors and capacitors | 52.0 and 48.9 deg, boosters 43.8 and 42.5 deg | the fixed output capacitors are MIM, which the low-capacitor corner makes smaller while the transistors are slow (recorded run crossings) |
 | Training-tone step at the switch-over | 13.4 mV at tt | the hand-off buffers freeze part of the ripple of 50 mV training lines |
 | Booster margins on the extracted OTA | read on the OTA's schematic | the extracted OTA is flat, so its booster loops cannot be broken |
-| Floorplan area | 0.092 mm2 | the blocks are stacked on one axis, and the lower capacitor array, 101 um wide, sets the width of the bus trunks that pass it, so the core is larger than the plan's 0.05 mm2 |
+| Floorplan area | 0.091 mm2 | the blocks are stacked on one axis, and the lower capacitor array, 101 um wide, sets the width of the bus trunks that pass it, so the core is larger than the plan's 0.05 mm2 |
 | Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
 | OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 1.94 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
 | CI time | see the README | no margin against the plan's 30 minutes on 8 cores |
