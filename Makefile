@@ -4,7 +4,7 @@ CONFIG := signoff/hybrid_filter.toml
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout extract channel test unit signoff bench runs linearity offset_outlier crossings datasheet clean
+.PHONY: all rtl layout extract wiring channel test unit signoff bench runs linearity offset_outlier crossings datasheet clean
 
 all: rtl
 
@@ -18,7 +18,7 @@ $(BUILD)/rtl/mode_sequencer.vvp: rtl/mode_sequencer.sv
 PYTHON_EXE ?= python3
 layout: $(BUILD)/gds/sc_biquad.gds $(BUILD)/gds/ota_folded_cascode.gds
 
-$(BUILD)/gds/sc_biquad.gds: layout/*.py
+$(BUILD)/gds/sc_biquad.gds: layout/*.py design/sc_biquad.sp design/ota_folded_cascode.sp
 	mkdir -p $(dir $@)
 	cd layout && $(PYTHON_EXE) sc_biquad.py ../$@
 
@@ -43,6 +43,10 @@ $(BUILD)/extracted/%_merged.spice: $(BUILD)/extracted/%.spice scripts/merge_fing
 # Open the booster loops of the extracted OTA for ota_loop
 $(BUILD)/extracted/ota_folded_cascode_probed.spice: $(BUILD)/extracted/ota_folded_cascode_merged.spice scripts/probe_boosters.py
 	python3 scripts/probe_boosters.py $< $@
+
+# Print the core's wiring capacitance on its virtual grounds and outputs
+wiring: $(BUILD)/extracted/sc_biquad_merged.spice
+	python3 scripts/wiring_caps.py $<
 
 # Run the whole channel at one corner
 channel: rtl extract

@@ -1,5 +1,6 @@
 """Gain-boosted folded-cascode OTA"""
 
+import functools
 import math
 import os
 import re
@@ -8,26 +9,29 @@ import sys
 import klayout.db as kdb
 
 from devices import Device, finger_row, label, place, rect, resistor, snap, tap, via_stack
-from layers import MET1, MET2, MET3, NSDM, NWELL, RPM
+from layers import MET1, MET2, MET3, NSDM, NWELL, PSDM, RPM
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "ota_folded_cascode.sp")
 
 # List every transistor as drawn: subcircuit, instance, kind, L, finger width,
 # fingers and whether it belongs to the main branch, which follows the scale.
+# A main-branch device takes its finger count from its W in the schematic, so
+# None stands in its fingers column. The other rows are drawn for the counts
+# given here.
 TRANSISTORS = [
-    ("ota_folded_cascode_core", "XMTAIL", "nfet_01v8", 0.5, 2.0, 66, True),
-    ("ota_folded_cascode_core", "XMINP", "nfet_01v8", 0.18, 10.0, 10, True),
-    ("ota_folded_cascode_core", "XMINN", "nfet_01v8", 0.18, 10.0, 10, True),
-    ("ota_folded_cascode_core", "XMFP", "pfet_01v8", 0.5, 4.0, 70, True),
-    ("ota_folded_cascode_core", "XMFN", "pfet_01v8", 0.5, 4.0, 70, True),
-    ("ota_folded_cascode_core", "XMCPP", "pfet_01v8_lvt", 0.35, 10.0, 8, True),
-    ("ota_folded_cascode_core", "XMCPN", "pfet_01v8_lvt", 0.35, 10.0, 8, True),
-    ("ota_folded_cascode_core", "XMCNP", "nfet_01v8", 0.15, 10.0, 3, True),
-    ("ota_folded_cascode_core", "XMCNN", "nfet_01v8", 0.15, 10.0, 3, True),
-    ("ota_folded_cascode_core", "XMSP", "nfet_01v8", 0.5, 2.0, 19, True),
-    ("ota_folded_cascode_core", "XMSN", "nfet_01v8", 0.5, 2.0, 19, True),
-    ("ota_folded_cascode_core", "XMCMP", "nfet_01v8", 0.5, 2.0, 18, True),
-    ("ota_folded_cascode_core", "XMCMN", "nfet_01v8", 0.5, 2.0, 18, True),
+    ("ota_folded_cascode_core", "XMTAIL", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMINP", "nfet_01v8", 0.18, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMINN", "nfet_01v8", 0.18, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMFP", "pfet_01v8", 0.5, 4.0, None, True),
+    ("ota_folded_cascode_core", "XMFN", "pfet_01v8", 0.5, 4.0, None, True),
+    ("ota_folded_cascode_core", "XMCPP", "pfet_01v8_lvt", 0.35, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMCPN", "pfet_01v8_lvt", 0.35, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMCNP", "nfet_01v8", 0.15, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMCNN", "nfet_01v8", 0.15, 10.0, None, True),
+    ("ota_folded_cascode_core", "XMSP", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMSN", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMCMP", "nfet_01v8", 0.5, 2.0, None, True),
+    ("ota_folded_cascode_core", "XMCMN", "nfet_01v8", 0.5, 2.0, None, True),
     ("ota_folded_cascode_core", "XMB1C", "nfet_01v8", 0.5, 2.0, 1, False),
     ("ota_folded_cascode_core", "XMB1", "nfet_01v8", 0.5, 2.0, 1, False),
     ("ota_folded_cascode_core", "XMB2", "pfet_01v8", 0.5, 4.0, 1, False),
@@ -41,24 +45,24 @@ TRANSISTORS = [
     ("ota_folded_cascode_core", "XMB6C", "pfet_01v8", 0.5, 4.0, 1, False),
     ("ota_folded_cascode_core", "XMB7C", "nfet_01v8", 0.5, 2.0, 1, False),
     ("ota_folded_cascode_core", "XMB7", "nfet_01v8", 0.5, 2.0, 1, False),
-    ("ota_booster_n", "XMT", "pfet_01v8", 0.5, 4.0, 2, False),
-    ("ota_booster_n", "XM1", "pfet_01v8_lvt", 0.5, 4.0, 2, False),
-    ("ota_booster_n", "XM2", "pfet_01v8_lvt", 0.5, 4.0, 2, False),
-    ("ota_booster_n", "XMS1", "nfet_01v8", 0.5, 3.0, 1, False),
-    ("ota_booster_n", "XMS2", "nfet_01v8", 0.5, 3.0, 1, False),
+    ("ota_booster_n", "XMT", "pfet_01v8", 0.5, 4.0, 4, False),
+    ("ota_booster_n", "XM1", "pfet_01v8_lvt", 0.5, 4.0, 4, False),
+    ("ota_booster_n", "XM2", "pfet_01v8_lvt", 0.5, 4.0, 4, False),
+    ("ota_booster_n", "XMS1", "nfet_01v8", 0.5, 2.0, 4, False),
+    ("ota_booster_n", "XMS2", "nfet_01v8", 0.5, 2.0, 4, False),
     ("ota_booster_n", "XMC1", "nfet_01v8", 0.15, 2.0, 1, False),
     ("ota_booster_n", "XMC2", "nfet_01v8", 0.15, 2.0, 1, False),
-    ("ota_booster_n", "XML1", "pfet_01v8_lvt", 0.5, 1.0, 1, False),
-    ("ota_booster_n", "XML2", "pfet_01v8_lvt", 0.5, 1.0, 1, False),
+    ("ota_booster_n", "XML1", "pfet_01v8_lvt", 0.5, 1.0, 4, False),
+    ("ota_booster_n", "XML2", "pfet_01v8_lvt", 0.5, 1.0, 4, False),
     ("ota_booster_p", "XMT", "nfet_01v8", 0.5, 2.0, 3, False),
     ("ota_booster_p", "XM1", "nfet_01v8_lvt", 0.15, 6.0, 2, False),
     ("ota_booster_p", "XM2", "nfet_01v8_lvt", 0.15, 6.0, 2, False),
-    ("ota_booster_p", "XMS1", "pfet_01v8", 0.5, 4.0, 3, False),
-    ("ota_booster_p", "XMS2", "pfet_01v8", 0.5, 4.0, 3, False),
-    ("ota_booster_p", "XMC1", "pfet_01v8", 0.15, 4.0, 1, False),
-    ("ota_booster_p", "XMC2", "pfet_01v8", 0.15, 4.0, 1, False),
-    ("ota_booster_p", "XML1", "nfet_01v8", 0.5, 2.0, 1, False),
-    ("ota_booster_p", "XML2", "nfet_01v8", 0.5, 2.0, 1, False),
+    ("ota_booster_p", "XMS1", "pfet_01v8", 0.5, 4.0, 6, False),
+    ("ota_booster_p", "XMS2", "pfet_01v8", 0.5, 4.0, 6, False),
+    ("ota_booster_p", "XMC1", "pfet_01v8", 0.15, 4.0, 3, False),
+    ("ota_booster_p", "XMC2", "pfet_01v8", 0.15, 4.0, 3, False),
+    ("ota_booster_p", "XML1", "nfet_01v8", 0.15, 2.0, 1, False),
+    ("ota_booster_p", "XML2", "nfet_01v8", 0.15, 2.0, 1, False),
 ]
 
 # list res_high_po bodies, 0.69 um wide
@@ -68,6 +72,7 @@ SPINE = 0.4
 SLOT = 0.8
 
 
+@functools.lru_cache(maxsize=None)
 def schematic_devices(path=SCHEMATIC):
     """Transistors and resistors of each subcircuit: {(subckt, name): (model, W, L)}."""
     found = {}
@@ -94,14 +99,21 @@ def check_table(path=SCHEMATIC):
     found = schematic_devices(path)
     problems = []
     drawn = set()
-    for subckt, name, kind, length, finger, fingers, _ in TRANSISTORS:
+    for subckt, name, kind, length, finger, count, _ in TRANSISTORS:
         drawn.add((subckt, name))
         model, width, gate = found.get((subckt, name), (None, None, None))
         if model is None:
             problems.append("%s %s is not in the schematic" % (subckt, name))
-        elif model != kind or abs(width - finger * fingers) > 1e-6 or abs(gate - length) > 1e-6:
+            continue
+        if count is None:
+            count = max(1, round(width / finger))
+            partner = found.get((subckt, name[:-1] + "P"))
+            if name.endswith("N") and partner and abs(partner[1] - width) > 1e-6:
+                problems.append("%s %s: W=%g, but the drawing follows %sP, W=%g"
+                                % (subckt, name, width, name[:-1], partner[1]))
+        if model != kind or abs(width - finger * count) > 1e-6 or abs(gate - length) > 1e-6:
             problems.append("%s %s: drawn %s W=%g L=%g, schematic %s W=%g L=%g"
-                            % (subckt, name, kind, finger * fingers, length, model, width, gate))
+                            % (subckt, name, kind, finger * count, length, model, width, gate))
     for name, length in RESISTORS.items():
         drawn.add(("ota_folded_cascode_core", name))
         model, width, body = found.get(("ota_folded_cascode_core", name), (None, None, None))
@@ -117,7 +129,11 @@ def fingers(name, scale, subckt="ota_folded_cascode_core", even=False):
     """Finger count of a transistor at the given main-branch scale."""
     for entry in TRANSISTORS:
         if entry[0] == subckt and entry[1] == name:
-            count = entry[5] * scale if entry[6] else entry[5]
+            if entry[5] is None:
+                _, width, _ = schematic_devices()[(subckt, name)]
+                count = width / entry[4] * scale
+            else:
+                count = entry[5] * scale if entry[6] else entry[5]
             count = int(math.floor(count + 0.5))
             if even and count % 2:
                 count += 1
@@ -263,6 +279,25 @@ def cached(build):
     return wrapper
 
 
+def paired(first, shared, second, count):
+    """Strips of two devices of count fingers each, first on the outer strips and both on shared between."""
+    strips = [first]
+    for index in range(count):
+        strips += [shared, second if index % 2 == 0 else first]
+    return strips
+
+
+def row_width(device):
+    """Diffusion width of a finger row."""
+    info = device.info
+    return len(info["gates"]) * (info["l"] + 0.29) + 0.29
+
+
+def centred(device, middle):
+    """Left edge that centres a finger row's diffusion on middle."""
+    return snap(middle - row_width(device) / 2)
+
+
 def finish_booster(block, x, height, cascode, inner):
     """Run a booster's full-height port spines and its inner spines, then label the ports."""
     ports = ("vss", "nbias", cascode, "out", "sense", "ref", "pbias", "vdd")
@@ -291,10 +326,10 @@ def booster_n(layout):
 
     # place sinks on a tap
     block.strip("ptap", "vss", 0, width, 0)
-    sink = finger_row(layout, "bn_sink", "nfet_01v8", 0.5, 3.0, ["fold1", "vss", "fold2"], ["nbias"] * 2,
-                      tracks={"fold1": [(2.2, 1)], "fold2": [(0.8, 1)]}, ends={"vss": "bottom"},
+    sink = finger_row(layout, "bn_sink", "nfet_01v8", 0.5, 2.0, paired("fold1", "vss", "fold2", 4),
+                      ["nbias"] * 8, tracks={"fold1": [(1.5, 1)], "fold2": [(0.5, 1)]}, ends={"vss": "bottom"},
                       local=("fold1", "fold2", "vss"))
-    block.add(sink, half - 0.935, 0.95, reach=full)
+    block.add(sink, centred(sink, half), 0.95, reach=full)
 
     # place cascodes side by side
     cascode1 = finger_row(layout, "bn_cascode1", "nfet_01v8", 0.15, 2.0, ["out", "fold1"], ["vbncas"],
@@ -307,22 +342,22 @@ def booster_n(layout):
 
     # place the pair in its well
     block.strip("ntap", "tail", 0, width, 7.9)
-    pair = finger_row(layout, "bn_pair", "pfet_01v8_lvt", 0.5, 4.0, ["fold1", "tail", "fold2", "tail", "fold1"],
-                      ["sense", "ref", "ref", "sense"],
+    pair = finger_row(layout, "bn_pair", "pfet_01v8_lvt", 0.5, 4.0, paired("fold1", "tail", "fold2", 4),
+                      ["sense", "ref", "ref", "sense"] * 2,
                       tracks={"fold1": [(0.6, 1)], "tail": [(2.0, 1)], "fold2": [(3.4, 1)]},
                       local=("fold1", "fold2"))
-    block.add(pair, half - 1.725, 9.3, reach=full)
+    block.add(pair, centred(pair, half), 9.3, reach=full)
     well(block.cell, [kdb.DBox(0, 7.9, width, 13.3)])
 
     # place loads and tail source
     block.strip("ntap", "vdd", 0, width, 14.95)
-    load = finger_row(layout, "bn_load", "pfet_01v8_lvt", 0.5, 1.0, ["out", "vdd", "mirror"], ["mirror"] * 2,
-                      tracks={"out": [(0.27, 1)], "mirror": [(0.73, 1)]}, ends={"vdd": "bottom"},
+    load = finger_row(layout, "bn_load", "pfet_01v8_lvt", 0.5, 1.0, paired("out", "vdd", "mirror", 4),
+                      ["mirror"] * 8, tracks={"out": [(0.27, 1)], "mirror": [(0.73, 1)]}, ends={"vdd": "bottom"},
                       local=("out", "mirror"))
-    block.add(load, half - 0.935, 15.9, reach=full)
-    source = finger_row(layout, "bn_tail", "pfet_01v8", 0.5, 4.0, ["vdd", "tail", "vdd"], ["pbias"] * 2,
+    block.add(load, centred(load, half), 15.9, reach=full)
+    source = finger_row(layout, "bn_tail", "pfet_01v8", 0.5, 4.0, ["vdd", "tail"] * 2 + ["vdd"], ["pbias"] * 4,
                         tracks={"tail": [(2.0, 1)]}, ends={"vdd": "bottom"}, local=("tail", "vdd"))
-    block.add(source, half - 0.935, 18.2, reach=full)
+    block.add(source, centred(source, half), 18.2, reach=full)
     well(block.cell, [kdb.DBox(0, 14.95, width, 22.2)])
     height = 22.75
 
@@ -334,7 +369,7 @@ def booster_n(layout):
 def booster_p(layout):
     """Booster of the PMOS cascodes: NMOS LVT pair folded into PMOS cascodes."""
     block = Block(layout, "ota_booster_p")
-    width = slot(11) + SLOT / 2
+    width = slot(12) + SLOT / 2
     half = snap(width / 2)
     full = (0, width)
     order = ["vss", "nbias", "vbpcas", "fold1", "out", "ref", "mirror", "fold2", "tail", "sense", "pbias", "vdd"]
@@ -345,10 +380,10 @@ def booster_p(layout):
     sink = finger_row(layout, "bp_tail", "nfet_01v8", 0.5, 2.0, ["vss", "tail", "vss", "tail"], ["nbias"] * 3,
                       tracks={"tail": [(1.0, 1)]}, ends={"vss": "bottom"}, local=("tail", "vss"))
     block.add(sink, half - 1.33, 0.95, reach=full)
-    load = finger_row(layout, "bp_load", "nfet_01v8", 0.5, 2.0, ["out", "vss", "mirror"], ["mirror"] * 2,
+    load = finger_row(layout, "bp_load", "nfet_01v8", 0.15, 2.0, ["out", "vss", "mirror"], ["mirror"] * 2,
                       tracks={"out": [(1.5, 1)], "mirror": [(0.5, 1)]}, ends={"vss": "bottom"},
                       local=("out", "mirror"))
-    block.add(load, half - 0.935, 5.2, reach=full)
+    block.add(load, centred(load, half), 5.2, reach=full)
 
     # place the pair
     pair = finger_row(layout, "bp_pair", "nfet_01v8_lvt", 0.15, 6.0, ["fold1", "tail", "fold2", "tail", "fold1"],
@@ -358,19 +393,22 @@ def booster_p(layout):
     block.add(pair, half - 1.025, 8.75, reach=full)
 
     # place cascodes and folding sources
-    cascode1 = finger_row(layout, "bp_cascode1", "pfet_01v8", 0.15, 4.0, ["out", "fold1"], ["vbpcas"],
+    cascode1 = finger_row(layout, "bp_cascode1", "pfet_01v8", 0.15, 4.0, ["out", "fold1"] * 2, ["vbpcas"] * 3,
                           tracks={"out": [(3.0, 1)], "fold1": [(1.0, 1)]}, local=("out", "fold1"))
-    cascode2 = finger_row(layout, "bp_cascode2", "pfet_01v8", 0.15, 4.0, ["fold2", "mirror"], ["vbpcas"],
+    cascode2 = finger_row(layout, "bp_cascode2", "pfet_01v8", 0.15, 4.0, ["fold2", "mirror"] * 2, ["vbpcas"] * 3,
                           tracks={"fold2": [(1.0, 1)], "mirror": [(3.0, 1)]}, local=("fold2", "mirror"))
-    block.add(cascode1, x["out"] - 0.365, 15.8, reach=(0, 4.3))
-    block.add(cascode2, x["mirror"] - 0.365, 15.8, reach=(4.5, width))
+    block.add(cascode1, snap(4.25 - row_width(cascode1)), 15.8, reach=(0, 4.3))
+    block.add(cascode2, 4.55, 15.8, reach=(4.5, width))
+
+    # Join the two cascodes' implants, whose edges would otherwise sit closer than psdm.1 allows.
+    rect(block.cell, PSDM, snap(4.25 - row_width(cascode1)) - 0.125, 15.675, 4.55 + row_width(cascode2) + 0.125,
+         19.925)
     block.wire("vbpcas", MET1, 0, 20.02, width, 20.31)
     block.strip("ntap", "vdd", 0, width, 20.55)
-    sources = finger_row(layout, "bp_source", "pfet_01v8", 0.5, 4.0,
-                         ["fold1", "vdd", "fold2", "vdd", "fold1", "vdd", "fold2"], ["pbias"] * 6,
-                         tracks={"fold1": [(1.0, 1)], "fold2": [(3.0, 1)]}, ends={"vdd": "bottom"},
+    sources = finger_row(layout, "bp_source", "pfet_01v8", 0.5, 4.0, paired("fold1", "vdd", "fold2", 6),
+                         ["pbias"] * 12, tracks={"fold1": [(1.0, 1)], "fold2": [(3.0, 1)]}, ends={"vdd": "bottom"},
                          local=("fold1", "fold2", "vdd"))
-    block.add(sources, half - 2.515, 21.5, reach=full)
+    block.add(sources, centred(sources, half), 21.5, reach=full)
     well(block.cell, [kdb.DBox(0, 15.8, width, 25.5)])
     height = 26.05
 
@@ -432,12 +470,17 @@ def rail(block, net, y0, y1, x0, x1):
         block.wire(net, layer, x0, y0, x1, y1)
     block.stitches.append((net, kdb.DBox(x0, y0, x1, y1)))
 
+class Plan:
+    """Sizes and heights that the OTA's sections hand on to the ones drawn after them."""
 
-def ota_folded_cascode(layout, scale=1.0):
-    """Gain-boosted folded-cascode OTA, p side left of x = 0 and n side right of it."""
-    block = Block(layout, "ota_folded_cascode")
+    def __init__(self, layout, scale):
+        self.layout = layout
+        self.scale = scale
 
-    # size the cascode columns
+
+def outline(block, plan):
+    """Size the cascode columns and lay the supply rails."""
+    scale = plan.scale
     ncount = fingers("XMCNP", scale)
     pcount = fingers("XMCPP", scale)
     pinner = 0.89
@@ -450,6 +493,14 @@ def ota_folded_cascode(layout, scale=1.0):
     # lay supply rails
     rail(block, "vss", 0.0, 1.0, -half, half)
     rail(block, "vdd", 1.4, 2.4, -half, half)
+    plan.ncount, plan.pcount = ncount, pcount
+    plan.pinner, plan.pouter, plan.ninner, plan.nouter = pinner, pouter, ninner, nouter
+    plan.half, plan.inner = half, inner
+
+
+def bias_section(block, plan):
+    """Bias resistors, buses and mirror rows along the bottom edge."""
+    layout, inner = plan.layout, plan.inner
 
     # place bias resistors
     resistors = [("XR3", "refn", "vss", 3.3), ("XR4", "vdd", "refp", 4.7), ("XR1", "nbias", "ibias", 6.1),
@@ -526,6 +577,12 @@ def ota_folded_cascode(layout, scale=1.0):
             else:
                 bottom = bus_y.get(net, bus_y["local"])
                 block.spine(net, x, bottom, base + 4.6)
+    plan.bus_y = bus_y
+
+
+def sink_section(block, plan):
+    """Interleaved NMOS sinks and the lower channel above them."""
+    layout, scale, half, inner, bus_y = plan.layout, plan.scale, plan.half, plan.inner, plan.bus_y
 
     # place interleaved NMOS sinks
     fixed = fingers("XMSP", scale)
@@ -572,6 +629,15 @@ def ota_folded_cascode(layout, scale=1.0):
     block.spine("cmfbn", 25.2, 0.0, bus_y["cmfbn"] + 0.4)
     band = snap(channel["refp"] + 0.9)
     cascode = snap(band + 1.0)
+    plan.sinks_bottom, plan.fold_ends, plan.channel, plan.cascode = sinks_bottom, fold_ends, channel, cascode
+
+
+def cascode_section(block, plan):
+    """Both cascode columns of each side and the upper channel above them."""
+    layout, half, inner, channel, cascode = plan.layout, plan.half, plan.inner, plan.channel, plan.cascode
+    ncount, pcount = plan.ncount, plan.pcount
+    pinner, pouter, ninner, nouter = plan.pinner, plan.pouter, plan.ninner, plan.nouter
+    sinks_bottom = plan.sinks_bottom
 
     # Place cascodes. Their source strips keep full met1, because li1 along
     # them would add series resistance to the folding nodes.
@@ -619,6 +685,13 @@ def ota_folded_cascode(layout, scale=1.0):
         block.spine("gatep" + side, sign * (pouter - 1.5), cascode + 10.0, top_channel["gatepp"] + 0.4)
         block.spine("vss", sign * (nouter - 0.7), cascode + 10.5, top_channel["vss"] + 0.4)
     fold_base = snap(top_channel["vss"] + 1.4)
+    plan.top_channel, plan.fold_base = top_channel, fold_base
+
+
+def folding_section(block, plan):
+    """Interleaved PMOS folding sources in one well."""
+    layout, scale, half, inner, channel = plan.layout, plan.scale, plan.half, plan.inner, plan.channel
+    fold_base, fold_ends, cascode, pouter = plan.fold_base, plan.fold_ends, plan.cascode, plan.pouter
 
     # place interleaved folding sources
     sources = fingers("XMFP", scale)
@@ -640,6 +713,13 @@ def ota_folded_cascode(layout, scale=1.0):
     rect(block.cell, NWELL, -pouter - 0.18, cascode - 1.13, pouter + 0.18, fold_base)
     for sign in (-1, 1):
         block.spine("pbias", sign * 3.2, channel["pbias"], fold_top + 0.53)
+    plan.fold_top = fold_top
+
+
+def pair_section(block, plan):
+    """Tail rows, then the input pair in ABBA order with a dummy at each row end."""
+    layout, scale, half, inner, channel, fold_top = (plan.layout, plan.scale, plan.half, plan.inner, plan.channel,
+                                                     plan.fold_top)
 
     # place the tail
     tail = fingers("XMTAIL", scale, even=True)
@@ -684,6 +764,14 @@ def ota_folded_cascode(layout, scale=1.0):
     pair_top = snap(y - 1.9)
     rect(block.cell, NSDM, -dummy_edge - 0.125, pair_bottom - 0.125, dummy_edge + 0.125, pair_top + 0.125)
     dummy_x = snap(width / 2 + 0.27 + 0.38)
+    plan.tail_bottom, plan.pair_bottom, plan.pair_top, plan.band, plan.dummy_x = (tail_bottom, pair_bottom, pair_top,
+                                                                                  band, dummy_x)
+
+
+def booster_section(block, plan):
+    """Four boosters beside the pair, each spine dropped to its channel."""
+    layout, half, band, channel, top_channel, fold_ends = (plan.layout, plan.half, plan.band, plan.channel,
+                                                           plan.top_channel, plan.fold_ends)
 
     # place boosters beside the pair
     booster_cells = {"n": booster_n(layout), "p": booster_p(layout)}
@@ -708,6 +796,21 @@ def ota_folded_cascode(layout, scale=1.0):
                         bottom = channel[plain]
                     block.spine(net, x, bottom, band + 0.01, width=0.3 if pin == "sense" else SPINE)
                     band_top = max(band_top, band + box.top)
+    plan.band_top = band_top
+
+
+def ota_folded_cascode(layout, scale=1.0):
+    """Gain-boosted folded-cascode OTA, p side left of x = 0 and n side right of it."""
+    block = Block(layout, "ota_folded_cascode")
+    plan = Plan(layout, scale)
+
+    # draw the sections from the bottom edge up
+    for section in (outline, bias_section, sink_section, cascode_section, folding_section, pair_section,
+                    booster_section):
+        section(block, plan)
+    half, cascode, top_channel = plan.half, plan.cascode, plan.top_channel
+    pair_bottom, pair_top, tail_bottom, dummy_x = plan.pair_bottom, plan.pair_top, plan.tail_bottom, plan.dummy_x
+    band_top = plan.band_top
 
     # tap along the top edge
     top_tap = snap(max(pair_top + 1.1, band_top + 0.4))

@@ -193,8 +193,9 @@ above with the core extracted.
 
 ![Layout of the SC biquad core](sc_biquad_layout.png)
 
-The drawn SC biquad core, 390.2 by 221.4 um (86,379 um2), which passes DRC
-in KLayout and Magic and LVS.
+The drawn SC biquad core, 134.7 by 672.7 um (90,632 um2), mirror-symmetric
+about its differential axis, which passes DRC in KLayout and Magic and LVS
+(`signoff run signoff/sc_biquad.toml` on commit f4262e1).
 
 ## What is not met
 
@@ -206,7 +207,7 @@ These stand in `signoff/pending` and are printed by every CI run.
 | Input-referred noise (stretch) | 23.7 to 24.0 nV/rtHz | over the 20 nV/rtHz stretch figure, which gates nothing |
 | Training-tone step at the switch-over | 13.4 mV at tt | the hand-off buffers freeze part of the ripple of 50 mV training lines |
 | Booster crossover on the extracted OTA | 0.74 to 0.90 times the main loop's | the wiring on each drawn booster output adds about as much capacitance as the cascode gate; the redrawn OTA must keep it short |
-| Floorplan | 0.086 mm2, one row of blocks | each block is symmetric about its own axis, the core is not symmetric about one axis, and it is larger than the plan's 0.05 mm2 |
+| Floorplan area | 0.091 mm2 | the blocks are stacked on one axis, and the lower capacitor array, 101 um wide, sets the width of the bus trunks that pass it, so the core is larger than the plan's 0.05 mm2 |
 | Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
 | OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 1.94 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
 | In-band IM3 at ss_cold | -46.6 dBc against -50 dBc | the products appear when the track-and-hold opens, from the charge its gates inject or the instant they turn off, both of which follow the signal; the row linearity_inband holds -50 dBc at tt |
