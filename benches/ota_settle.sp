@@ -34,7 +34,7 @@ Rsourcen sourcen inn 100
 Xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd 0 bias
 Xclock clk rst p1 p2 p1b p2b p1eb p2eb vdd 0 clock_phases
 Xsc inp inn scp scn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_ota1 ibias_ota2 vdd 0 sc_biquad
-Xth scp scn outp outn p1 p1b vdd 0 track_hold
+Xth scp scn outp outn p1eb vdd 0 track_hold
 Xwires inp inn scp scn outp outn p1 p2 p1b p2b p1eb p2eb vcm vcmi 0 hybrid_filter_wires
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p

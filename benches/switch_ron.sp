@@ -9,8 +9,8 @@ vsignal signal 0 {vdd/2}
 vdrop_hold hold signal -0.01
 vdrop_gate gate signal -0.01
 
-* Track-and-hold gate, one side, tracking
-xhold signal low hold low vdd low vdd 0 track_hold
+* Track-and-hold gate, one side, tracking with the early phase low
+xhold signal low hold low low vdd 0 track_hold
 
 * Transmission gate of the SC biquad's signal and vcm paths
 xgate signal gate vdd low vdd 0 sc_tg

@@ -19,7 +19,7 @@ Xfront inp inn ttp ttn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en vdd
 * Sampled back end
 Xclock clk rst p1 p2 p1b p2b p1eb p2eb vdd vss clock_phases
 Xsc ttp ttn scp scn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_ota1 ibias_ota2 vdd vss sc_biquad
-Xth scp scn outp outn p1 p1b vdd vss track_hold
+Xth scp scn outp outn p1eb vdd vss track_hold
 
 Xwires ttp ttn scp scn outp outn p1 p2 p1b p2b p1eb p2eb vcm vcmi vss hybrid_filter_wires
 Xdoc_wires preamble doc_en rst iref ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vss doc_wires
