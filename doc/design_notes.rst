@@ -446,14 +446,15 @@ Offset budget from the runs
 Linearity
 ---------
 
-In-band intermodulation 3.4 dB over -50 dBc at ss_cold
+In-band intermodulation held from a kick on OTA 2's output
    With two in-band tones at 1 V peak-to-peak differential at the output,
-   the worse third-order product is -52.4 dBc at tt, -46.6 dBc at ss_cold
-   and -66.4 dBc at ff_hot (recorded run linearity). The same tones read at
-   the inner nodes give the results below (scratch runs of 23 December 2026
-   with those nodes saved, extracted core).
+   the worse third-order product was -52.4 dBc at tt, -46.6 dBc at ss_cold
+   and -66.4 dBc at ff_hot (recorded run linearity, commit 9ba9340), while
+   the gates tracked on p1 and held on p2. The same tones read at the inner
+   nodes gave the results below (scratch runs of 23 December 2026 with those
+   nodes saved, extracted core).
 
-   .. list-table:: Worse in-band product at each node
+   .. list-table:: Worse in-band product at each node, before the fix
       :header-rows: 1
 
       * - Node
@@ -465,7 +466,7 @@ In-band intermodulation 3.4 dB over -50 dBc at ss_cold
       * - Tow-Thomas biquad output
         - -66.4 dBc
         - -56.5 dBc
-      * - SC biquad output
+      * - SC biquad output, read in p2 while OTA 2 integrates
         - -63.8 dBc
         - -53.3 dBc
       * - track-and-hold output while it tracks, 0.6 ns after the clock falls
@@ -475,15 +476,113 @@ In-band intermodulation 3.4 dB over -50 dBc at ss_cold
         - -52.4 dBc
         - -46.6 dBc
 
-   The products appear when the track-and-hold opens, because the output
-   that it tracks is cleaner than the value that it then holds. Gates and
-   dummies of twice the width gave -47.8 dBc at ss_cold in a scratch run,
-   so the gates' on-resistance is not the cause. The charge that the gates
-   inject and the instant at which they turn off both follow the signal,
-   and these runs do not separate the two. Bottom-plate sampling on the hold capacitors with
-   the early phase that the core already has is the likely fix and was not
-   tried. The row linearity_inband holds -50 dBc at tt only, and ss_cold
-   stays an open item (linearity_ss_cold in signoff/pending).
+   The track-and-hold alone does not make these products. With the clock
+   generator, the ADC's 0.5 pF and a stiff two-tone staircase that steps in
+   p2, it held them at -89.9 dBc at ss_cold, and at -72.7 and -68.9 dBc
+   behind 1 and 3 kohm per side. A continuous two-tone source gave -72.5 dBc
+   (scratch bench of 23 December 2026, schematic). Gates and dummies of
+   twice the width gave -47.8 dBc in the channel, so neither the gates' own
+   charge nor their on-resistance is the cause.
+
+   The cause is the moment at which the gates opened. After the clock
+   falls at ss_cold, p1eb rises at 0.96 ns, p1 falls from 1.14 to 1.41 ns
+   (90% to 10%), p1b rises from 1.24 to 1.99 ns and p2 rises at 2.28 ns.
+   From 1.2 ns OTA 2's differential output jumps by about 30 mV on a sample
+   of 0.48 V and by 0.3 mV on a sample near zero, and it recovers over about
+   1 ns. The jump comes from the SC biquad's p1 transmission gates that
+   connect C4 and C6 to OTA 2's output. Both devices of such a gate release
+   charge that follows the signal with the same sign, and these gates have
+   no dummies. It keeps its size when the track-and-hold closes before it,
+   so the track-and-hold's own charge adds little to it. The track-and-hold's
+   PMOS stayed on until p1b had risen, so the held value followed part of
+   the jump and was cut off at an instant that depends on the signal. A
+   cubic fit of the held value less the tracked value gives 0.056 /V^2,
+   which alone makes a product near -52 dBc (scratch run of 23 December 2026,
+   extracted core, the channel with OTA 2's output saved).
+
+   The fix drives the gates from the early phase p1eb through a local
+   inverter for the NMOS and two stages for the PMOS, so both are off
+   before p1 falls. The inverters are placed in the track-and-hold, because
+   the SC biquad's bottom-plate switches share p1eb and a heavier load would
+   move their edge. The table gives every attempt at ss_cold (bench
+   linearity, extracted core). The first three are scratch runs of
+   23 December 2026 and the last is the kept version through the sign-off
+   command.
+
+   .. list-table:: Attempts at ss_cold
+      :header-rows: 1
+
+      * - Attempt
+        - Worse product
+        - Mean output tone
+        - Cubic of held less tracked
+      * - gates on p1 and p1b (before)
+        - -46.6 dBc
+        - 257.2 mV
+        - 0.056 /V^2
+      * - 1. PMOS gates and NMOS dummies on p1eb directly, NMOS gates from a local inverter
+        - -50.36 dBc
+        - 253.2 mV
+        - 0.032 /V^2
+      * - 2. both gates through local inverters from p1eb
+        - -50.36 dBc
+        - 258.0 mV
+        - 0.027 /V^2
+      * - 3. as 2, with 1.0 pF hold capacitors
+        - -50.42 dBc
+        - 257.5 mV
+        - 0.014 /V^2
+      * - 2, kept, commit 4457716
+        - -50.36 dBc
+        - 258.0 mV
+        - as 2
+
+   The first attempt loaded p1eb with 0.2 pF of PMOS gates and lowered the
+   gain by 0.14 dB, so the second is kept. The third halved the remaining
+   hold error again but gained 0.06 dB, for twice the capacitor area and
+   twice the load on OTA 2 in p1, so it is not kept. It also shows that most
+   of the remaining products are already in the value that the gates track
+   in the last nanosecond of p1. That value takes a smaller kick, of about 1.7 mV on a 0.48 V sample, when
+   p1eb opens the SC biquad's PMOS switches on vcmi.
+
+   Bottom-plate sampling was not tried. The ADC's 0.5 pF sits on the held
+   node, so it would still take the charge of the gate on that node.
+
+   .. list-table:: Kept version, commit 4457716 (signoff sim, extracted core)
+      :header-rows: 1
+
+      * - Row
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Cutoff
+        - 4.414 MHz
+        - 4.255 MHz
+        - 4.508 MHz
+      * - Rejection at 11 MHz
+        - 45.0 dB
+        - 47.6 dB
+        - 42.0 dB
+      * - Gain at 1 MHz
+        - 12.08 dB
+        - 12.11 dB
+        - 12.10 dB
+      * - Power
+        - 11.44 mW
+        - 9.48 mW
+        - 13.42 mW
+      * - Worse in-band product
+        - -53.16 dBc
+        - -50.36 dBc
+        - -68.60 dBc
+
+   Against the CI run of commit 238e046, the gain moves by 0.09 dB or less
+   and the cutoff by 0.2% or less, and the rejection at 11 MHz falls by 0.8
+   to 1.3 dB. The inverters add 0.04 mW at tt and 0.05 mW at ff_hot, where
+   the former track-and-hold gave 13.37 mW (scratch run of 23 December 2026,
+   channel bench). The margin at ss_cold is 0.36 dB. If you change the clock generator's
+   edges or the SC biquad's output gates, run bench linearity at ss_cold
+   again.
 
 Benches
 -------

@@ -19,7 +19,7 @@ vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd 0 bias
 Xclock clk rst p1 p2 p1b p2b p1eb p2eb vdd 0 clock_phases
 Xsc input input scp scn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_ota1 ibias_ota2 vdd 0 sc_biquad
-Xth scp scn outp outn p1 p1b vdd 0 track_hold
+Xth scp scn outp outn p1eb vdd 0 track_hold
 Xwires input input scp scn outp outn p1 p2 p1b p2b p1eb p2eb vcm vcmi 0 hybrid_filter_wires
 Ropa ibias_opa 0 60k
 Ropb ibias_opb 0 60k

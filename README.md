@@ -149,7 +149,7 @@ last on each.
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
 | sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with output capacitors of 32 and 10 units per side, their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |
-| track_hold | inp inn outp outn trk trkb | LVT transmission gates, half-size dummies, 0.5 pF hold capacitors |
+| track_hold | inp inn outp outn trkeb | LVT transmission gates with half-size dummies and 0.5 pF hold capacitors, driven from the early phase p1eb through their own inverters |
 | clock_phases | clk rst p1 p2 p1b p2b p1eb p2eb | non-overlapping two-phase generator; p1eb, p2eb are the early phases, active low |
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |
 | mode_sequencer (`rtl/`) | clk rst_n gain_strobe hold_cycles[11:0] preamble | preamble high for hold_cycles clock cycles after reset and after each strobe |

@@ -40,7 +40,8 @@ clk, rst_n, gain_strobe, hold_cycles[11:0] and preamble.
 The filter runs from clk. The clock generator derives two non-overlapping
 phases: p1 while clk is high and p2 while it is low. The SC biquad samples the
 front end on p1, and the track-and-hold tracks the SC biquad's output on p1
-and holds it on p2, so the ADC must sample outp and outn while clk is low.
+and holds it from the end of the early phase p1eb through p2, so the ADC must
+sample outp and outn while clk is low.
 The passband gain is 12 dB, and the group delay in the band is about 80 to
 110 ns on the model.
 
@@ -131,36 +132,35 @@ Vpeak^2 / (2 x 100 ohm).
 
 | Figure | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| IM3, in band | 1.5 and 2.0 MHz at 62.5 mV each (1 V peak-to-peak differential at the output together), worse of the products at 1.0 and 2.5 MHz against the output tones | -52.4 dBc | -46.6 dBc | -66.4 dBc | -50 dBc at tt |
-| IIP3, in band | same | 1.28 V, +9.1 dBm | 0.91 V, +6.2 dBm | 2.85 V, +16.1 dBm | |
-| IM3, blockers | 11 and 20 MHz at 62.5 mV each, product at 2 MHz referred to the input against the blockers | -74.6 dBc | -87.8 dBc or better | -78.4 dBc | |
-| IIP3, blockers | same | 4.57 V, +20.2 dBm | 9.77 V, +26.8 dBm or more | 5.69 V, +22.1 dBm | |
+| IM3, in band | 1.5 and 2.0 MHz at 62.5 mV each (1 V peak-to-peak differential at the output together), worse of the products at 1.0 and 2.5 MHz against the output tones | -53.2 dBc | -50.4 dBc | -68.6 dBc | -50 dBc at tt |
+| IIP3, in band | same | 1.33 V, +9.5 dBm | 1.13 V, +8.1 dBm | 3.24 V, +17.2 dBm | |
+| IM3, blockers | 11 and 20 MHz at 62.5 mV each, product at 2 MHz referred to the input against the blockers | -73.6 dBc | -83.9 dBc | -81.2 dBc | |
+| IIP3, blockers | same | 4.32 V, +19.7 dBm | 7.82 V, +24.8 dBm | 6.68 V, +23.5 dBm | |
 
-The figures come from the recorded run linearity (benches linearity and
-linearity_blockers) on commit 9ba9340, on transistors with the
-SC biquad core extracted from its layout of that commit and every other block
-schematic. The SC core is being redrawn for OTA settling, so these figures
-must be taken again on the new drawing. CI holds the in-band case at tt in
-the row linearity_inband. At ss_cold the in-band products are 3.4 dB over
-that limit, which stands as an open item. You can repeat both cases at the
-three corners with `make linearity`.
+The figures come from `signoff sim` runs of the benches linearity and
+linearity_blockers at the three corners on commit 4457716, on transistors
+with the SC biquad core extracted from its layout and every other block
+schematic. The recorded run linearity still holds the figures of commit
+9ba9340, taken before the track-and-hold was moved to the early phase. The SC
+core is being redrawn for OTA settling, so these figures must be taken again
+on the new drawing. CI holds the in-band case at tt in the row
+linearity_inband. At ss_cold the in-band products are 0.36 dB inside that
+limit. You can repeat both cases at the three corners with `make linearity`.
 
 The blocker product is referred to the input through the channel's gain at
 2 MHz. That gain is the mean in dB of two 5 mV pilot tones at 1.5 and
 2.5 MHz, because a pilot at 2 MHz would hide the product. At tt it reads
-12.16 dB against the 12.22 dB at 2 MHz of the recorded run response, so the
-product reads about 0.06 dB high. The product at the output is 47 uV at tt
-and 31 uV at ff_hot, against at most 3.4 uV and 10 uV in the empty bins
-between 0.5 and 6 MHz. At ss_cold it is 10 uV, no more
-than those bins (up to 12 uV), so the ss_cold figures are bounds: IM3 of
--87.8 dBc or better and IIP3 of +26.8 dBm or more.
+12.21 dB against the 12.22 dB at 2 MHz of the recorded run response, which
+was taken before that change. The product at the output is 53 uV at tt,
+16 uV at ss_cold and 22 uV at ff_hot, against at most 11 uV, 10 uV and
+13 uV in the empty bins between 0.5 and 6 MHz.
 
 The hybrid paper (A DC-Offset-Compensated, CT/DT Hybrid Filter with
 Process-Insensitive Cutoff and Low In-Band Group-Delay Variation for WLAN
 Receivers, Table I) gives an IIP3 of +15 dBm. It states neither its
 reference impedance nor its tones, so the comparison is approximate. Into
-100 ohm differential this filter reaches +9.1 dBm with in-band tones at tt,
-about 6 dB under the paper's figure, and +20.2 dBm with the blockers.
+100 ohm differential this filter reaches +9.5 dBm with in-band tones at tt,
+about 5.5 dB under the paper's figure, and +19.7 dBm with the blockers.
 
 ## Curves
 
@@ -210,5 +210,4 @@ These stand in `signoff/pending` and are printed by every CI run.
 | Floorplan | 0.086 mm2, one row of blocks | each block is symmetric about its own axis, the core is not symmetric about one axis, and it is larger than the plan's 0.05 mm2 |
 | Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
 | OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 1.94 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
-| In-band IM3 at ss_cold | -46.6 dBc against -50 dBc | the products appear when the track-and-hold opens, from the charge its gates inject or the instant they turn off, both of which follow the signal; the row linearity_inband holds -50 dBc at tt |
 | CI time | see the README | no margin against the plan's 30 minutes on 8 cores |
