@@ -10,9 +10,12 @@ rows of the sign-off configurations (``signoff/hybrid_filter.toml`` and
 crossings`` targets whose output is kept under ``doc/runs``. Every figure in
 the tables comes from the row or recorded run named beside it. The figures of
 the first three tables were simulated on the schematic when those cases were
-closed; the last table says for each figure whether it comes from the
-schematic or from the extracted core, and its row figures on the extracted
-core come from the CI run of commit b5e81ad.
+closed. The table of the review of the first landing says for each figure
+whether it comes from the schematic or from the extracted core, and its row
+figures on the extracted core come from the CI run of commit b5e81ad. The
+figures of the last table come from the redrawn, extracted core in the CI
+run that the README's Results section names, except where a figure names
+its own run.
 
 Cases from the review of the plan
 ---------------------------------
@@ -318,3 +321,97 @@ Cases from the review of the model and logic plan
        worse at both (0.638 ns slow, 0.162 ns fast, the fast one on the
        synchronizer hops), with a 5% derate.
      - Rows sequencer_route, sequencer_slack_slow and sequencer_slack_fast
+
+Cases from the review of the plan after the specification
+---------------------------------------------------------
+
+The plan for the SC core's settling and linearity, the gain step and the
+Q path was reviewed by reading, with hand calculations, a small numerical
+model of the Tow-Thomas front end and the recorded runs. The gain step and
+the Q path are not built yet, so their cases are covered by that later work
+and stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The gain code is lost when preamble does not rise: a second strobe
+       during a count, a strobe with hold_cycles of 0 and reset release
+       leave a gain register clocked on preamble's rising edge at the old
+       code, and gain_in need not be stable at the capture edge.
+     - Serious
+     - Planned: gain loads on every edge on which the count loads, whatever
+       preamble and hold_cycles are, and gain_in is held three periods
+       after the strobe rises. Not built yet.
+     - The gain-step work (sequencer testbench cases for a strobe during a
+       count, hold_cycles of 0 and reset release, each checking gain);
+       open item gain_step
+   * - The settling plan blamed the main loop and slewing, not the
+       boosters: OTA 2's tail decays with 0.9 to 1.0 ns at ss_cold where
+       its main loop alone would give about 0.5 ns, the ring of the
+       boosters near 530 MHz with damping near 0.35.
+     - Serious
+     - Boosters damped first (twice the NMOS boosters' current, three times
+       the PMOS boosters' cascode current, short mirrors): 55.4 to 62.7 deg
+       on the extracted OTA, read with the booster loops opened in a copy
+       of its extracted netlist. OTA 2 was treated on its own (no dummy),
+       and ota_settle prints the tail's time constant. The error did not
+       follow the boosters: it still scales with the main branch's gm, and
+       0.1% needs about twice the gm per milliwatt that the folded cascode
+       gives (design notes). The row stays open.
+     - Rows ota_settling and ota_settle_tau (open), ota_booster_pm,
+       ota_booster_pm_hold and ota_booster_crossover (open), bench
+       ota_settle and ota_loop at every corner on the extracted core
+   * - CI's budget for the later work left out the cutoff at other gain
+       codes, the pair as the whole circuit at every corner and the
+       crosstalk run, about 193 CPU-minutes, which is 36 minutes on
+       8 cores.
+     - Serious
+     - Planned: the pair becomes the channel bench's circuit, per-code
+       cutoffs come from the front end's .ac through the model with one
+       transistor transient at -6 dB, the gain-step offset run acquires
+       with a short first count, and the front ends' I/Q mismatch comes
+       from .ac per sample. This work adds only the in-band linearity
+       transient at tt (195 s of ngspice analysis in recorded run linearity).
+     - CI's time in the README; the gain-step and Q-path work; open items
+       gain_step and q_path
+   * - The segmented input resistor moves f0 and Q: op-amp A's noise gain
+       at 13 MHz falls from 4.5 to 1.95 at -6 dB when unused segments
+       leave its virtual ground, so f0 rises about 8% and Q falls about
+       16%.
+     - Serious
+     - Planned: a matching dummy segment goes from the virtual ground to
+       the differential short for each signal segment that leaves it, so
+       op-amp A always sees eight segments. Not built yet.
+     - The gain-step work (.ac of the front end at every code and corner,
+       the model at each code); open item gain_step
+   * - A dummy capacitor of OTA 1 reset on p1 and put on the virtual ground
+       on p2 adds 2kT times its capacitance of charge noise each period, as
+       much as C1 and C4 together, which takes the noise budget to about
+       21 nV/rtHz.
+     - Serious
+     - The dummy (5 units per side) floats on p1 and is never reset, and
+       is sized with 16 fixed units for nearly equal crossover in both
+       phases (375 and 399 MHz at tt), not for equal feedback factor. A
+       floating dummy still keeps the switch's kT/C sample of each p2 and
+       returns it on the next, about kT times 0.25 pF a period against
+       2kT times 0.9 pF for C1 and C4, so by hand the SC biquad's kT/C
+       noise rises by about 7% in amplitude. No .noise estimate of the
+       sampled noise was run.
+     - Rows ota_pm and ota_pm_hold in both phases at every corner (bench
+       ota_loop with the dummy on OTA 1's virtual grounds on p2); the
+       noise figure is a hand estimate only
+   * - A 0.4 ns non-overlap at ss_cold would be about 0.22 ns at ff_hot,
+       the 4 mV offset budget does not close with today's devices, and a
+       crosstalk bench with ideal shared rails couples the paths only
+       through the bias and the clock buffer.
+     - Minor
+     - The non-overlap is set at ff_hot, 0.30 ns there and 0.68 ns at
+       ss_cold, because gate delays at ss_cold are about twice those at
+       ff_hot. The offset budget is redone from the diagnosis of the
+       outlier sample (design notes). The crosstalk bench is Q-path work.
+     - Row clock_nonoverlap (bench ota_settle); recorded run offset_outlier; open item q_path
