@@ -7,6 +7,7 @@ import sys
 
 import klayout.db as db
 
+from devices import subcircuit_instances
 from layers import CAPM, LABEL, MET2, MET3, MET4, MET5, VIA2, VIA3, VIA4
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "sc_biquad.sp")
@@ -72,20 +73,11 @@ SPARE = "vss"
 def schematic_units(path=SCHEMATIC):
     """MIM units of the core in the schematic: {(top, bottom): units}."""
     units = {}
-    inside = False
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                inside = words[1] == "sc_biquad"
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
-                count = re.search(r"\bm=([0-9]+)", line)
-                pair = (words[1], words[2])
-                units[pair] = units.get(pair, 0) + (int(count.group(1)) if count else 1)
+    for subckt, words, line in subcircuit_instances(path):
+        if subckt == "sc_biquad" and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            count = re.search(r"\bm=([0-9]+)", line)
+            pair = (words[1], words[2])
+            units[pair] = units.get(pair, 0) + (int(count.group(1)) if count else 1)
     return units
 
 

@@ -465,3 +465,19 @@ if __name__ == "__main__":
         print("drew %s" % top.name)
     layout.write(output)
     print("wrote %s" % output)
+
+
+def subcircuit_instances(path):
+    """Each instance line of a SPICE netlist, as (subcircuit, words, line)."""
+    subckt = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                subckt = words[1]
+            elif words[0].lower() == ".ends":
+                subckt = None
+            elif subckt and words[0][0] in "Xx":
+                yield subckt, words, line

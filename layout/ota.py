@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as kdb
 
-from devices import Device, finger_row, label, place, rect, resistor, snap, tap, via_stack
+from devices import Device, finger_row, label, place, rect, resistor, snap, subcircuit_instances, tap, via_stack
 from layers import MET1, MET2, MET3, NSDM, NWELL, PSDM, RPM
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "ota_folded_cascode.sp")
@@ -76,21 +76,11 @@ SLOT = 0.8
 def schematic_devices(path=SCHEMATIC):
     """Transistors and resistors of each subcircuit: {(subckt, name): (model, W, L)}."""
     found = {}
-    subckt = None
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                subckt = words[1]
-            elif words[0].lower() == ".ends":
-                subckt = None
-            elif subckt and words[0][0] in "Xx":
-                model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-                if model:
-                    values = dict(re.findall(r"\b(W|L)=([0-9.]+)", line))
-                    found[(subckt, words[0])] = (model[len("sky130_fd_pr__"):], float(values["W"]), float(values["L"]))
+    for subckt, words, line in subcircuit_instances(path):
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model:
+            values = dict(re.findall(r"\b(W|L)=([0-9.]+)", line))
+            found[(subckt, words[0])] = (model[len("sky130_fd_pr__"):], float(values["W"]), float(values["L"]))
     return found
 
 
