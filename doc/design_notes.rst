@@ -697,6 +697,13 @@ In-band intermodulation held from a kick on OTA 2's output
    in the last nanosecond of p1. That value takes a smaller kick, of about 1.7 mV on a 0.48 V sample, when
    p1eb opens the SC biquad's PMOS switches on vcmi.
 
+   On the redrawn core with the damped boosters and OTA 1's dummy pair the
+   worse in-band product is -64.6 dBc at tt, -49.9 dBc at ss_cold and
+   -64.4 dBc at ff_hot (recorded run linearity, commit 7022916), so ss_cold
+   stays 0.08 dB outside -50 dBc (open item linearity_ss_cold). The next
+   step is dummies on the SC biquad's p1 gates at OTA 2's output, which are
+   in the drawn core.
+
    Bottom-plate sampling was not tried. The ADC's 0.5 pF sits on the held
    node, so it would still take the charge of the gate on that node.
 

@@ -132,35 +132,31 @@ Vpeak^2 / (2 x 100 ohm).
 
 | Figure | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| IM3, in band | 1.5 and 2.0 MHz at 62.5 mV each (1 V peak-to-peak differential at the output together), worse of the products at 1.0 and 2.5 MHz against the output tones | -53.2 dBc | -50.4 dBc | -68.6 dBc | -50 dBc at tt |
-| IIP3, in band | same | 1.33 V, +9.5 dBm | 1.13 V, +8.1 dBm | 3.24 V, +17.2 dBm | |
-| IM3, blockers | 11 and 20 MHz at 62.5 mV each, product at 2 MHz referred to the input against the blockers | -73.6 dBc | -83.9 dBc | -81.2 dBc | |
-| IIP3, blockers | same | 4.32 V, +19.7 dBm | 7.82 V, +24.8 dBm | 6.68 V, +23.5 dBm | |
+| IM3, in band | 1.5 and 2.0 MHz at 62.5 mV each (1 V peak-to-peak differential at the output together), worse of the products at 1.0 and 2.5 MHz against the output tones | -64.6 dBc | -49.9 dBc | -64.4 dBc | -50 dBc at tt |
+| IIP3, in band | same | 2.58 V, +15.2 dBm | 1.11 V, +7.9 dBm | 2.55 V, +15.1 dBm | |
+| IM3, blockers | 11 and 20 MHz at 62.5 mV each, product at 2 MHz referred to the input against the blockers | -84.6 dBc | -78.5 dBc | -82.8 dBc | |
+| IIP3, blockers | same | 8.15 V, +25.2 dBm | 5.75 V, +22.2 dBm | 7.32 V, +24.3 dBm | |
 
-The figures come from `signoff sim` runs of the benches linearity and
-linearity_blockers at the three corners on commit 4457716, on transistors
-with the SC biquad core extracted from its layout and every other block
-schematic. The recorded run linearity still holds the figures of commit
-9ba9340, taken before the track-and-hold was moved to the early phase. The SC
-core is being redrawn for OTA settling, so these figures must be taken again
-on the new drawing. CI holds the in-band case at tt in the row
-linearity_inband. At ss_cold the in-band products are 0.36 dB inside that
-limit. You can repeat both cases at the three corners with `make linearity`.
+The figures come from the recorded run linearity (`make linearity`) on
+commit 7022916, on transistors with the redrawn SC biquad core extracted
+from its layout and every other block schematic. CI holds the in-band case
+at tt in the row linearity_inband. At ss_cold the in-band products are
+0.08 dB outside that limit, which stands as an open item.
 
 The blocker product is referred to the input through the channel's gain at
 2 MHz. That gain is the mean in dB of two 5 mV pilot tones at 1.5 and
 2.5 MHz, because a pilot at 2 MHz would hide the product. At tt it reads
 12.21 dB against the 12.22 dB at 2 MHz of the recorded run response, which
-was taken before that change. The product at the output is 53 uV at tt,
-16 uV at ss_cold and 22 uV at ff_hot, against at most 11 uV, 10 uV and
-13 uV in the empty bins between 0.5 and 6 MHz.
+was taken before that change. The product at the output is 15 uV at tt,
+30 uV at ss_cold and 19 uV at ff_hot in the recorded run linearity.
 
 The hybrid paper (A DC-Offset-Compensated, CT/DT Hybrid Filter with
 Process-Insensitive Cutoff and Low In-Band Group-Delay Variation for WLAN
 Receivers, Table I) gives an IIP3 of +15 dBm. It states neither its
 reference impedance nor its tones, so the comparison is approximate. Into
-100 ohm differential this filter reaches +9.5 dBm with in-band tones at tt,
-about 5.5 dB under the paper's figure, and +19.7 dBm with the blockers.
+100 ohm differential this filter reaches +15.2 dBm with in-band tones at
+tt, about the paper's figure, +7.9 dBm at ss_cold, and +25.2 dBm with the
+blockers.
 
 ## Curves
 
