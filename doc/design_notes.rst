@@ -549,8 +549,10 @@ Yield sample 26 at -17.7 mV, from the input pair of OTA 1
    ota_settling already misses, and a new drawing of the OTA. Offset
    compensation of OTA 1 would remove the pair and folding offsets at the
    cost of switches and capacitors on its inputs and their kT/C noise. The
-   mend was not made, because the pair is in the drawn core that is being
-   redrawn for settling and either change trades against that row.
+   mend was not made in the redrawn core, because either change puts
+   capacitance or switches on OTA 1's virtual grounds and so trades against
+   row ota_settling, which is already missed. It stays open (ota1_offset in
+   the open items).
 
 Offset budget from the runs
    The budget is redone from the runs. Single shares of sample 26 are not
