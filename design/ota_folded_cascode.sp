@@ -32,8 +32,8 @@ XMC1 out vbpcas fold1 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.
 XMC2 mirror vbpcas fold2 vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 45 uA in the cascode, widened to keep its Vdsat
 
 * mirror load
-XML1 out mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, mirror pole well above the crossover
-XML2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, mirror pole well above the crossover
+XML1 out mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 keeps the mirror's mismatch out of the PMOS folding nodes
+XML2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 keeps the mirror's mismatch out of the PMOS folding nodes
 .ends ota_booster_p
 
 .subckt ota_folded_cascode_core inp inn outp outn cmfbp cmfbn ibias gatenp gatenn gatepp gatepn foldnp foldnn foldpp foldpn refn refp nbias pbias vbpcas vdd vss

@@ -231,7 +231,7 @@ Booster damping, OTA 1's dummy and a shorter non-overlap
 
    The damped boosters carry twice the current in each NMOS booster (40 uA
    in the tail, 20 uA left in each cascode) and 45 uA instead of 15 uA in
-   the PMOS boosters' cascodes, with short mirrors. On the schematic in
+   the PMOS boosters' cascodes, with short mirrors at first (see Short booster mirrors below). On the schematic in
    bench ota_loop they cross over at 408 to 531 MHz with 59.9 to 67.7 deg
    at tt, ss_cold and ff_hot (dummy 7, fixed 12), against 333 to 548 MHz
    with 46.1 to 57.8 deg as drawn, so each is above its main loop's
@@ -298,6 +298,22 @@ Where the slow tail comes from
    2.8 mW per OTA at tt), and the slow tail gone as well. The folded
    cascode cannot give that factor of 2 within 14 mW, so ota_settling and
    ota_settle_tau stay open.
+
+Short booster mirrors that doubled the offset spread
+   The damped PMOS boosters first had mirror loads of W=2 L=0.15, for a
+   mirror pole well above their crossover. In the CI run of commit 7022916
+   on the redrawn core the offset yield fell to 27 of 30 with a sigma of
+   10.2 mV (31.3 mV in sample 23). Sample 23 rerun with one block's mismatch
+   off at a time (the offset_outlier bench, scratch run of 23 December 2026)
+   gave 2.6 mV with OTA 1 quiet and 10.0 mV with only OTA 1's boosters
+   quiet, and 30 samples of bench ota1_offset on the schematic gave an
+   input offset sigma of 2.86 mV against 1.94 mV before. A booster's offset
+   moves its folding node, and the folding sources and sinks sit close to
+   the edge of saturation there, so their current follows it. The loads are
+   back at W=2 L=0.5, which gives 2.01 mV (same bench) and costs little
+   margin: on the redrawn, extracted OTA the boosters keep 55.4 deg or more
+   and the main loops 59.6 deg or more at tt, ss_cold and ff_hot (bench
+   ota_loop, scratch run of the same date).
 
 The drawn OTA's folding nodes
    Extracted, each PMOS folding node of the first drawn OTA carried 142 fF of

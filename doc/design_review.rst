@@ -356,7 +356,7 @@ and stay open in ``signoff/pending``.
        boosters near 530 MHz with damping near 0.35.
      - Serious
      - Boosters damped first (twice the NMOS boosters' current, three times
-       the PMOS boosters' cascode current, short mirrors): 55.4 to 62.7 deg
+       the PMOS boosters' cascode current): 55.4 to 60.1 deg
        on the extracted OTA, read with the booster loops opened in a copy
        of its extracted netlist. OTA 2 was treated on its own (no dummy),
        and ota_settle prints the tail's time constant. The error did not
@@ -396,12 +396,13 @@ and stay open in ``signoff/pending``.
      - Serious
      - The dummy (5 units per side) floats on p1 and is never reset, and
        is sized with 16 fixed units for nearly equal crossover in both
-       phases (375 and 399 MHz at tt), not for equal feedback factor. A
-       floating dummy still keeps the switch's kT/C sample of each p2 and
-       returns it on the next, about kT times 0.25 pF a period against
-       2kT times 0.9 pF for C1 and C4, so by hand the SC biquad's kT/C
-       noise rises by about 7% in amplitude. No .noise estimate of the
-       sampled noise was run.
+       phases (375 and 399 MHz at tt in a scratch run of ota_loop on the
+       extracted core edited to the new circuit), not for equal feedback
+       factor. A floating dummy still keeps the switch's kT/C sample of
+       each p2 and returns it on the next, about kT times 0.25 pF a
+       period against 2kT times 0.9 pF for C1 and C4, so by hand the SC
+       biquad's kT/C noise rises by about 7% in amplitude. No .noise
+       estimate of the sampled noise was run.
      - Rows ota_pm and ota_pm_hold in both phases at every corner (bench
        ota_loop with the dummy on OTA 1's virtual grounds on p2); the
        noise figure is a hand estimate only

@@ -61,8 +61,8 @@ TRANSISTORS = [
     ("ota_booster_p", "XMS2", "pfet_01v8", 0.5, 4.0, 6, False),
     ("ota_booster_p", "XMC1", "pfet_01v8", 0.15, 4.0, 3, False),
     ("ota_booster_p", "XMC2", "pfet_01v8", 0.15, 4.0, 3, False),
-    ("ota_booster_p", "XML1", "nfet_01v8", 0.15, 2.0, 1, False),
-    ("ota_booster_p", "XML2", "nfet_01v8", 0.15, 2.0, 1, False),
+    ("ota_booster_p", "XML1", "nfet_01v8", 0.5, 2.0, 1, False),
+    ("ota_booster_p", "XML2", "nfet_01v8", 0.5, 2.0, 1, False),
 ]
 
 # list res_high_po bodies, 0.69 um wide
@@ -370,7 +370,7 @@ def booster_p(layout):
     sink = finger_row(layout, "bp_tail", "nfet_01v8", 0.5, 2.0, ["vss", "tail", "vss", "tail"], ["nbias"] * 3,
                       tracks={"tail": [(1.0, 1)]}, ends={"vss": "bottom"}, local=("tail", "vss"))
     block.add(sink, half - 1.33, 0.95, reach=full)
-    load = finger_row(layout, "bp_load", "nfet_01v8", 0.15, 2.0, ["out", "vss", "mirror"], ["mirror"] * 2,
+    load = finger_row(layout, "bp_load", "nfet_01v8", 0.5, 2.0, ["out", "vss", "mirror"], ["mirror"] * 2,
                       tracks={"out": [(1.5, 1)], "mirror": [(0.5, 1)]}, ends={"vss": "bottom"},
                       local=("out", "mirror"))
     block.add(load, centred(load, half), 5.2, reach=full)
