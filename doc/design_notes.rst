@@ -310,7 +310,7 @@ Short booster mirrors that doubled the offset spread
    input offset sigma of 2.86 mV against 1.94 mV before. A booster's offset
    moves its folding node, and the folding sources and sinks sit close to
    the edge of saturation there, so their current follows it. The loads are
-   back at W=2 L=0.5, which gives 2.01 mV (same bench) and costs little
+   back at W=2 L=0.5, which gives 2.04 mV (recorded run ota1_mismatch) and costs little
    margin: on the redrawn, extracted OTA the boosters keep 55.4 deg or more
    and the main loops 59.6 deg or more at tt, ss_cold and ff_hot (bench
    ota_loop, scratch run of the same date).
@@ -587,7 +587,7 @@ Offset budget from the runs
         - 2.2 mV
       * - SC biquad (OTA 1)
         - 3.3 mV
-        - 1.94 mV sigma at the input (recorded run ota1_mismatch, schematic OTA) times a gain of 2.5 gives 4.9 mV, of which the pair alone 3.7 mV
+        - 1.94 mV sigma at the input (recorded run ota1_mismatch at commit 054dfc6, schematic OTA; 2.04 mV with the damped boosters) times a gain of 2.5 gives 4.9 mV, of which the pair alone 3.7 mV
         - 4.9 mV
       * - SC switches and OTA 2
         - none
@@ -603,7 +603,7 @@ Offset budget from the runs
         - 0.2 mV
       * - total (root sum of squares)
         - 4.9 mV
-        - 5.8 mV over the 30 samples of the offset bench, 4.7 mV without sample 26
+        - 5.8 mV over the 30 samples of the offset bench, 4.7 mV without sample 26 (CI run of 238e046); 5.7 mV and 30 of 30 on the redrawn core (CI run of d266136), whose new devices draw a new set of samples
         - 5.4 mV
 
    At 5.4 mV, 15 mV is 2.8 sigma, so a sample falls outside with a

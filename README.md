@@ -25,59 +25,63 @@ and a narrow one in normal mode.
 ## Results
 
 Every figure below comes from the CI run of 23 December 2026 on commit
-238e046 (`signoff run signoff/hybrid_filter.toml` and `signoff run
+d266136 (`signoff run signoff/hybrid_filter.toml` and `signoff run
 signoff/sc_biquad.toml`, as `make test` makes them). The view is transistors
 throughout, but for the group delay and the model's cutoff error, which come
 from the model. The SC biquad core is simulated from its extracted layout
 (capacitance only, parallel fingers merged) in every bench that holds it
-(channel, offset, offset_sequencer, startup, ota_settle, sc_tones), and the
-lone OTA from its own extracted layout in ota_loop; the run logs show the 1,478 wiring capacitors
-and 452 MIM units of the core in each of those decks. Every other block is
-schematic with estimated wire loads. The booster margins in the table were
-read on the OTA's schematic. ota_loop now reads them on a copy of the
-extracted OTA whose outp-side cascode gates are cut from their boosters,
-which `make extract` writes with `scripts/probe_boosters.py`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
-high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors
-and capacitors). Signoff marks every channel row "on the schematic" because
-the other blocks have no layout.
+(channel, linearity, offset, offset_sequencer, startup, ota_settle,
+sc_tones), and the lone OTA from its own extracted layout in ota_loop, whose
+booster margins are read on a copy of the extracted OTA with its outp-side
+cascode gates cut from their boosters (`scripts/probe_boosters.py`, written
+by `make extract`). Every other block is schematic with estimated wire
+loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
+resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and
+capacitors). Signoff marks every channel row "on the schematic" because the
+other blocks have no layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | View of the core |
 |---|---|---|---|---|---|---|
-| Cutoff (-3 dB below the 1 MHz gain) | 3.96 to 5.04 MHz | 4.421 MHz | 4.260 MHz | 4.509 MHz | channel | extracted |
-| Rejection at 11 MHz | 32 dB or more | 46.1 dB | 48.9 dB | 42.8 dB | channel | extracted |
-| SC biquad alone, 1 MHz over 11 MHz | 32 dB or more | 41.8 dB | 43.7 dB | 41.5 dB | sc_tones | extracted |
-| Gain at 1 MHz | 11.5 to 12.5 dB at tt, 11 to 13 dB | 12.05 dB | 12.02 dB | 12.14 dB | channel | extracted |
-| Power | 14 mW at tt | 11.40 mW | | | channel | extracted |
-| Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 29 of 30 (sigma 5.8 mV) | | | offset | extracted |
-| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.58 mV | 0.14 mV | -1.71 mV | offset_sequencer | extracted |
+| Cutoff (-3 dB below the 1 MHz gain) | 3.96 to 5.04 MHz | 4.456 MHz | 4.306 MHz | 4.524 MHz | channel | extracted |
+| Rejection at 11 MHz | 32 dB or more | 45.1 dB | 49.8 dB | 43.9 dB | channel | extracted |
+| SC biquad alone, 1 MHz over 11 MHz | 32 dB or more | 40.6 dB | 42.0 dB | 42.2 dB | sc_tones | extracted |
+| Gain at 1 MHz | 11.5 to 12.5 dB at tt, 11 to 13 dB | 12.04 dB | 12.04 dB | 12.09 dB | channel | extracted |
+| Power | 14 mW at tt | 12.72 mW | | | channel | extracted |
+| In-band IM3 at 1 V peak-to-peak differential out | -50 dBc at tt | -64.1 dBc | | | linearity | extracted |
+| Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 30 of 30 (sigma 5.7 mV) | | | offset | extracted |
+| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.65 mV | -0.01 mV | -1.40 mV | offset_sequencer | extracted |
 | DOC corner, normal mode | 20 kHz or less | 11.5 kHz | 11.0 kHz | 11.9 kHz | doc | none |
 | DOC corner, preamble mode | 0.5 MHz or more | 0.614 MHz | 0.593 MHz | 0.617 MHz | doc | none |
 | DOC peaking | 1 dB or less | 0.71 dB | 0.75 dB | 0.66 dB | doc | none |
 | DOC loop margin, sign checked | 45 deg or more | 72.1 deg | 75.0 deg | 70.4 deg | doc | none |
 | Op-amp differential margin in place | 55 deg or more | 63.1 deg | 63.0 deg | 57.8 deg | opamp_loop | none |
-| Op-amp CMFB margin | 45 deg or more | 65.3 deg | 73.8 deg | 58.0 deg | opamp_loop | none |
-| OTA margin, integrating phase | 55 deg or more | 60.3 deg | 59.3 deg | 59.3 deg | ota_loop | extracted OTA |
-| OTA margin, other phase | 55 deg or more | 58.7 deg | 60.9 deg | 56.1 deg | ota_loop | extracted OTA |
-| Booster margin, integrating phase | 45 deg or more | 48.7 deg | 46.5 deg | 46.1 deg | ota_loop | schematic OTA |
-| Booster margin, other phase | 45 deg or more | 48.5 deg | 46.6 deg | 46.1 deg | ota_loop | schematic OTA |
-| OTA settling error in the clock generator's window | 0.1% or less | 0.42% | 2.11% | 0.15% | ota_settle | extracted (missed, open) |
-| Start-up, 90% supply to common modes settled | 2 us or less | 0.52 us | 0.17 us | 0.52 us | startup | extracted |
-| vcm from vdd/2 while reset is held | 10 mV or less | 0.06 mV | 1.34 mV | 0.05 mV | startup | extracted |
+| Op-amp CMFB margin | 45 deg or more | 65.4 deg | 73.8 deg | 58.0 deg | opamp_loop | none |
+| OTA margin, integrating phase | 55 deg or more | 63.6 deg | 65.7 deg | 60.4 deg | ota_loop | extracted OTA |
+| OTA margin, other phase | 55 deg or more | 63.8 deg | 68.0 deg | 59.6 deg | ota_loop | extracted OTA |
+| Booster margin, integrating phase | 45 deg or more | 57.8 deg | 60.1 deg | 55.4 deg | ota_loop | extracted OTA |
+| Booster margin, other phase | 45 deg or more | 58.0 deg | 57.4 deg | 55.4 deg | ota_loop | extracted OTA |
+| Slowest booster crossover over its main loop's | 1 or more | 0.81 | 0.89 | 0.76 | ota_loop | extracted OTA (missed, open) |
+| OTA settling error in the clock generator's window | 0.1% or less | 0.20% | 2.13% | 0.52% | ota_settle | extracted (missed, open) |
+| Slowest fitted settling tail | 0.7 ns or less | 12.2 ns | 20.1 ns | 1.47 ns | ota_settle | extracted (missed, open) |
+| Clock non-overlap | 0.3 ns or more | 0.440 ns | 0.683 ns | 0.314 ns | ota_settle | extracted |
+| Start-up, 90% supply to common modes settled | 2 us or less | 0.56 us | 0.20 us | 0.56 us | startup | extracted |
+| vcm from vdd/2 while reset is held | 10 mV or less | 0.22 mV | 4.93 mV | 0.02 mV | startup | extracted |
 | Input-referred noise at 1 MHz, .noise estimate of the continuous-time part | 20 nV/rtHz (stretch) | 23.7 | 24.0 | 23.8 | noise | none |
-| Group-delay variation, 0.3 to 4 MHz, normal mode (model) | 150 ns or less | 30.5 ns | 30.3 ns | 30.6 ns | model | extracted capacitors |
-| Model cutoff against the transistors' | 5% or less | 0.66% | 0.62% | 0.85% | model | extracted |
+| Group-delay variation, 0.3 to 4 MHz, normal mode (model) | 150 ns or less | 31.2 ns | 30.8 ns | 31.3 ns | model | extracted capacitors |
+| Model cutoff against the transistors' | 5% or less | 0.39% | 0.43% | 0.01% | model | extracted |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | logic |
 | Sequencer routing violations, worse of setup and hold slow and fast | 0, 0 ns or more | 0, 0.638 ns, 0.162 ns | | | sequencer_flow | routed sky130hd |
 
 The drawn core passes DRC in KLayout and Magic and LVS, and its fault
 c2_unit is caught, as are the channel's faults doc_polarity, doc_select and
-count_short. OTA settling and the remaining open figures stand in
-`signoff/pending`. The crossings of the specification's ranges are in
-`doc/runs/crossings.txt`.
+count_short. OTA settling, the settling tail, the booster crossover and the
+remaining open figures stand in `signoff/pending`. The crossings of the
+specification's ranges are in `doc/runs/crossings.txt`, and both linearity
+cases at three corners in `doc/runs/linearity.txt`.
 
 ### CPU time
 
-CPU time of each long bench in the CI run of 0dfdb81, which ran eight
+CPU time of each long bench in the CI run of d266136, which ran eight
 simulations at once on the 8 cores of the machine of 23 December 2026
 (ngspice's total analysis time, one thread a run, over the corners or
 samples). The channel bench prints no CPU time, so its figures are recorded
@@ -85,23 +89,23 @@ runs, each run alone beside other work.
 
 | Bench | Runs in `signoff run` | CPU time | Time points |
 |---|---|---|---|
-| channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`) | |
-| channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`) | |
-| linearity (3.2 us, two in-band tones, core extracted and merged) | 1 (tt) | 195 s of ngspice analysis at tt, 180 to 215 s over the corners (recorded run `linearity`, not yet in a CI run) | |
-| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 101 to 121 s, 3,326 s in all | 14,629 to 15,036 |
-| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 259 to 301 s | 33,805 to 34,960 |
-| model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 196 to 209 s, of which the transistor channel 172 to 180 s and the model 3 s | |
-| startup (3.5 us) | 3 | 160 to 189 s | 21,295 to 23,021 |
-| ota_settle (two 0.55 us transients) | 3 | 89 to 93 s | 29,043 to 30,678 |
-| sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 64 to 69 s | 11,266 to 12,546 |
-| sequencer_flow (stock OpenROAD flow on two threads) | 1 | 89 s, 76 s of wall time | |
+| channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`, commit 054dfc6) | |
+| channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`, commit 054dfc6) | |
+| linearity (3.2 us, two in-band tones) | 1 (tt) | 238 s | 28,358 |
+| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 112 to 140 s, 3,808 s in all | 14,962 to 15,569 |
+| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 277 to 304 s | 35,749 to 36,518 |
+| model (block runs, model, 2.45 us transistor channel) | 3, and 3 more under the fault doc_select | 191 to 208 s, of which the transistor channel 156 to 171 s and the model 3 to 5 s | |
+| startup (3.5 us) | 3 | 164 to 191 s | 21,864 to 23,762 |
+| ota_settle (two 0.55 us transients) | 3 | 98 to 115 s | 29,460 to 31,685 |
+| sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 63 to 75 s | 11,759 to 12,867 |
+| sequencer_flow (stock OpenROAD flow on two threads) | 1 | 79 s, 68 s of wall time | |
 | sequencer (Icarus and Verilator) | 1, and 1 under the fault count_short | under 20 s, most of it Verilator's build | |
 | doc, ota_loop, opamp_loop, noise | 3 each | under 10 s each | |
 
-`.ci/run` took 24 minutes 15 seconds of wall time on 8 cores on 0dfdb81
-(the signoff spec check 946 s, its faults 407 s), inside the plan's 30
-minutes. Earlier CI times, and the two-core run, are in the design notes
-(CI time).
+`.ci/run` took 25 minutes 48 seconds of wall time and 141 CPU-minutes on
+8 cores on d266136 (the signoff spec check of hybrid_filter 1,030 s, its
+faults 404 s), inside the plan's 30 minutes. Earlier CI times, and the
+two-core run, are in the design notes (CI time).
 
 ## Running it
 
@@ -305,14 +309,13 @@ with the channel bench's multitone and with 38 tone pairs from 0.3 to 4 MHz,
 and prints gd_variation_ns and model_cutoff_mhz. It then runs the transistor
 channel at the same corner and prints cutoff_error_pct. That run is 2.45 us
 long, with the analysis window from 0.45 us, because the fault doc_select
-reruns the whole bench at every corner; at tt its cutoff is 4.42086 MHz
-against the channel bench's 4.42055 MHz.
+reruns the whole bench at every corner; at tt its cutoff is 4.45627 MHz
+against the channel bench's 4.45607 MHz (CI run of d266136).
 
-The model runs about 3,000 times faster than the transistors: in the CI run
-of 238e046 the model bench's model_speed_ratio was 2,953 to 3,186 over the
-corners, the CPU time a simulated microsecond of the same multitone (0.022
-to 0.023 s on the model against 68 to 71 s on the transistors, in one run of
-the bench).
+The model runs about 2,000 to 3,000 times faster than the transistors: in
+the CI run of d266136 the model bench's model_speed_ratio, the ratio of CPU
+time a simulated microsecond of the same multitone on the transistors and on
+the model, was 2,081 to 2,992 over the corners.
 
 You can run the model alone from a parameter file:
 

@@ -78,7 +78,7 @@ with 0.64 ns of hold slack at the slow corner and 0.16 ns at the fast corner
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 238e046 (`signoff run
+Every figure comes from the CI run of commit d266136 (`signoff run
 signoff/hybrid_filter.toml` and `signoff run signoff/sc_biquad.toml`, made by
 `make test` in `.ci/run`) at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low
@@ -90,26 +90,28 @@ cutoff error come from the model.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Bench, view |
 |---|---|---|---|---|---|---|
-| Cutoff (-3 dB below the 1 MHz gain) | normal mode | 4.260 MHz | 4.421 MHz | 4.509 MHz | 3.96 to 5.04 MHz | channel, extracted core |
-| Passband gain at 1 MHz | | 12.02 dB | 12.05 dB | 12.14 dB | 11.5 to 12.5 dB at tt, 11 to 13 dB | channel, extracted core |
-| Rejection at 11 MHz | relative to 1 MHz | 42.8 dB | 46.1 dB | 48.9 dB | 32 dB or more | channel, extracted core |
-| SC biquad alone, 1 MHz over 11 MHz | two tones | 41.5 dB | 41.8 dB | 43.7 dB | 32 dB or more | sc_tones, extracted core |
-| Power | multitone record, clock phases included | | 11.40 mW | | 14 mW at tt | channel, extracted core |
-| Group-delay variation, 0.3 to 4 MHz | normal mode | 30.3 ns | 30.5 ns | 30.6 ns | 150 ns | model |
-| Model cutoff error against the transistors | same corner | 0.62% | 0.66% | 0.85% | 5% | model and channel |
-| Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 29 of 30 | | 29 of 30 | offset, extracted core |
-| Output offset sigma | 30 samples at tt and 1.62 V | | 5.8 mV | | reported | offset, extracted core |
-| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.71 mV | -0.58 mV | 0.14 mV | 15 mV | offset_sequencer, extracted core |
+| Cutoff (-3 dB below the 1 MHz gain) | normal mode | 4.306 MHz | 4.456 MHz | 4.524 MHz | 3.96 to 5.04 MHz | channel, extracted core |
+| Passband gain at 1 MHz | | 12.04 dB | 12.04 dB | 12.09 dB | 11.5 to 12.5 dB at tt, 11 to 13 dB | channel, extracted core |
+| Rejection at 11 MHz | relative to 1 MHz | 43.9 dB | 45.1 dB | 49.8 dB | 32 dB or more | channel, extracted core |
+| SC biquad alone, 1 MHz over 11 MHz | two tones | 40.6 dB | 40.6 dB | 42.2 dB | 32 dB or more | sc_tones, extracted core |
+| Power | multitone record, clock phases included | | 12.72 mW | | 14 mW at tt | channel, extracted core |
+| In-band IM3 | two tones at 1 V peak-to-peak differential out | | -64.1 dBc | | -50 dBc at tt | linearity, extracted core |
+| Group-delay variation, 0.3 to 4 MHz | normal mode | 30.8 ns | 31.2 ns | 31.3 ns | 150 ns | model |
+| Model cutoff error against the transistors | same corner | 0.01% | 0.39% | 0.43% | 5% | model and channel |
+| Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 30 of 30 | | 29 of 30 | offset, extracted core |
+| Output offset sigma | 30 samples at tt and 1.62 V | | 5.7 mV | | reported | offset, extracted core |
+| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.40 mV | -0.65 mV | -0.01 mV | 15 mV | offset_sequencer, extracted core |
 | DOC corner, normal mode | | 10.99 kHz | 11.48 kHz | 11.91 kHz | 20 kHz or less | doc, schematic |
 | DOC corner, preamble mode | | 0.593 MHz | 0.614 MHz | 0.617 MHz | 0.5 MHz or more | doc, schematic |
 | DOC peaking | either mode | 0.66 dB | 0.71 dB | 0.75 dB | 1 dB or less | doc, schematic |
 | Input-referred noise at 1 MHz | .noise estimate of the continuous-time part | 23.7 nV/rtHz | 23.7 nV/rtHz | 24.0 nV/rtHz | 20 nV/rtHz (stretch) | noise, schematic |
-| Start-up | supply at 90% to every common mode within 50 mV | 0.17 us | 0.52 us | 0.52 us | 2 us | startup, extracted core |
+| Start-up | supply at 90% to every common mode within 50 mV | 0.20 us | 0.56 us | 0.56 us | 2 us | startup, extracted core |
 | Op-amp differential margin | in place | 57.8 deg | 63.1 deg | 63.1 deg | 55 deg | opamp_loop, schematic |
-| Op-amp CMFB margin | in place | 58.0 deg | 65.3 deg | 73.8 deg | 45 deg | opamp_loop, schematic |
-| OTA margin, worse phase | | 56.1 deg | 58.7 deg | 60.9 deg | 55 deg | ota_loop, extracted OTA |
-| Booster margin, worse phase | | 46.1 deg | 48.5 deg | 48.7 deg | 45 deg | ota_loop, schematic OTA |
-| OTA settling error in the clock generator's window | worst OTA and phase | 0.15% | 0.42% | 2.11% | 0.1% (missed) | ota_settle, extracted core |
+| Op-amp CMFB margin | in place | 58.0 deg | 65.4 deg | 73.8 deg | 45 deg | opamp_loop, schematic |
+| OTA margin, worse phase | | 59.6 deg | 63.6 deg | 65.7 deg | 55 deg | ota_loop, extracted OTA |
+| Booster margin, worse phase | | 55.4 deg | 57.8 deg | 57.8 deg | 45 deg | ota_loop, extracted OTA |
+| Clock non-overlap | | 0.314 ns | 0.440 ns | 0.683 ns | 0.3 ns | ota_settle, extracted core |
+| OTA settling error in the clock generator's window | worst OTA and phase | 0.20% | 0.20% | 2.13% | 0.1% (missed) | ota_settle, extracted core |
 
 The noise figure is an estimate from .noise of the continuous-time part,
 because ngspice has no periodic noise analysis and its devices are silent in
@@ -117,9 +119,9 @@ transient. The sequencer passes its testbench (393 checks in Icarus and in
 Verilator) and its reset test with no failure and no unknown output, and
 routes with no violation (bench sequencer and sequencer_flow).
 
-The model runs about 3,000 times faster than the transistors per simulated
-microsecond (model_speed_ratio of the model bench in the same CI run, 0.022
-to 0.023 against 68 to 71 CPU-s, eight simulations at once).
+The model runs about 2,000 to 3,000 times faster than the transistors per
+simulated microsecond (model_speed_ratio of the model bench in the same CI
+run, 2,081 to 2,992, eight simulations at once).
 
 ### Linearity
 
@@ -199,11 +201,12 @@ These stand in `signoff/pending` and are printed by every CI run.
 
 | Item | Figure | Why |
 |---|---|---|
-| OTA settling to 0.1% | 0.48% at tt, 2.14% at ss_cold, 0.23% at ff_hot, tail 1.61 to 2.36 ns | scratch runs on the extracted core edited to the damped boosters, OTA 1's dummy pair and the shorter non-overlap; the error follows the main branch's gm and 0.1% needs about twice the gm per milliwatt that the folded cascode gives, so the row needs a new OTA |
+| OTA settling to 0.1% | 0.20% at tt, 2.13% at ss_cold, 0.52% at ff_hot | the error follows the main branch's gm, and 0.1% needs about twice the gm per milliwatt that the folded cascode gives, so the row needs a new OTA; the fitted tail is 1.5 to 20 ns, where the slower figures read a drift of the held value |
 | Input-referred noise (stretch) | 23.7 to 24.0 nV/rtHz | over the 20 nV/rtHz stretch figure, which gates nothing |
 | Training-tone step at the switch-over | 13.4 mV at tt | the hand-off buffers freeze part of the ripple of 50 mV training lines |
-| Booster crossover on the extracted OTA | 0.74 to 0.90 times the main loop's | the wiring on each drawn booster output adds about as much capacitance as the cascode gate; the redrawn OTA must keep it short |
+| Booster crossover on the extracted OTA | 0.76 to 0.89 times the main loop's | the wiring on each drawn booster output adds about as much capacitance as the cascode gate |
 | Floorplan area | 0.091 mm2 | the blocks are stacked on one axis, and the lower capacitor array, 101 um wide, sets the width of the bus trunks that pass it, so the core is larger than the plan's 0.05 mm2 |
 | Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
-| OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 1.94 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
+| OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 2.04 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
+| In-band IM3 at ss_cold | IM3SS against -50 dBc | the charge of the SC biquad's p1 gates on OTA 2's output, which have no dummies, reaches the held value; row linearity_inband holds the figure at tt only |
 | CI time | see the README | no margin against the plan's 30 minutes on 8 cores |
