@@ -222,7 +222,7 @@ The halves differ only where a pair crosses over (the OTAs' inputs onto the
 virtual grounds, the outputs into S4 and S6 and the input into C2, each on two
 tracks of one channel), in the OTA's bias branches, in the reset inverter's
 rstb lane and in the pin of cmfb2. `make layout` prints the drawn area that
-differs from its mirror image, 1,257 of 91,164 um2 summed over the layers
+differs from its mirror image, 1,257 of 91,186 um2 summed over the layers (`make layout` on d266136)
 (26,067 of 85,543 um2 in the previous row floorplan). The core measures 134.7 by 672.7 um
 (90,632 um2, the figure sc_biquad.area_um2 of `signoff run
 signoff/sc_biquad.toml`), against the plan's target of 0.05 mm2. The width
@@ -251,12 +251,14 @@ Each array's ROWS entry sets its unit rows, which set its width.
 against `design/sc_biquad.sp`, and the row sc_rejection_11mhz from the bench
 sc_tones on the extracted netlist. Its fault `tests/faults/c2_unit.patch`
 leaves a unit of C2 off each side of the array, which LVS must catch. The figures
-below come from `signoff run signoff/sc_biquad.toml` on commit f4262e1
-(SIGNOFF PASS, DRC and LVS clean, the fault caught by LVS).
+below come from `signoff run signoff/sc_biquad.toml` in the CI run of
+d266136 (SIGNOFF PASS, DRC and LVS clean, the fault caught by LVS). On
+f4262e1, before the track-and-hold moved to the early phase, sc_tones gave
+41.81, 44.70 and 42.99 dB.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SC biquad alone, 1 MHz over 11 MHz (sc_tones, extracted, 32 dB or more) | 41.81 dB | 44.70 dB | 42.99 dB |
+| SC biquad alone, 1 MHz over 11 MHz (sc_tones, extracted, 32 dB or more) | 40.59 dB | 41.98 dB | 42.18 dB |
 
 The extracted wiring capacitance of each net, every capacitor of Magic's
 merged netlist on that net summed (`make wiring`), is given below for the

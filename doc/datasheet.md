@@ -193,7 +193,7 @@ above with the core extracted.
 
 The drawn SC biquad core, 134.7 by 672.7 um (90,632 um2), mirror-symmetric
 about its differential axis, which passes DRC in KLayout and Magic and LVS
-(`signoff run signoff/sc_biquad.toml` on commit f4262e1).
+(`signoff run signoff/sc_biquad.toml` in the CI run of d266136).
 
 ## What is not met
 
