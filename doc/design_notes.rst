@@ -265,6 +265,11 @@ Booster damping, OTA 1's dummy and a shorter non-overlap
    Non-overlap (ns), schematic                 0.453    0.681     0.333
    ==========================================  =======  ========  =======
 
+   On the redrawn core, with the PMOS boosters' mirrors back at L=0.5
+   (Short booster mirrors, below), the CI run of d266136 gives a worst error
+   of 0.20% at tt, 2.13% at ss_cold and 0.52% at ff_hot, and 0.099% to
+   1.67% at the crossings (recorded run crossings).
+
    On the edited extracted OTA, bench ota_loop
    gives the main loops 64.5 to 67.6 deg integrating and 63.8 to 69.9 deg
    holding, and the boosters 59.3 to 66.4 deg, but their crossovers fall to
