@@ -721,9 +721,9 @@ In-band intermodulation held from a kick on OTA 2's output
    p1eb opens the SC biquad's PMOS switches on vcmi.
 
    On the redrawn core with the damped boosters and OTA 1's dummy pair the
-   worse in-band product is -64.6 dBc at tt, -49.9 dBc at ss_cold and
-   -64.4 dBc at ff_hot (recorded run linearity, commit 7022916), so ss_cold
-   stays 0.08 dB outside -50 dBc (open item linearity_ss_cold). The next
+   worse in-band product is -64.1 dBc at tt, -49.8 dBc at ss_cold and
+   -67.0 dBc at ff_hot (recorded run linearity, commit d266136), so ss_cold
+   stays 0.22 dB outside -50 dBc (open item linearity_ss_cold). The next
    step is dummies on the SC biquad's p1 gates at OTA 2's output, which are
    in the drawn core.
 

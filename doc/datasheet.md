@@ -134,30 +134,31 @@ Vpeak^2 / (2 x 100 ohm).
 
 | Figure | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| IM3, in band | 1.5 and 2.0 MHz at 62.5 mV each (1 V peak-to-peak differential at the output together), worse of the products at 1.0 and 2.5 MHz against the output tones | -64.6 dBc | -49.9 dBc | -64.4 dBc | -50 dBc at tt |
-| IIP3, in band | same | 2.58 V, +15.2 dBm | 1.11 V, +7.9 dBm | 2.55 V, +15.1 dBm | |
-| IM3, blockers | 11 and 20 MHz at 62.5 mV each, product at 2 MHz referred to the input against the blockers | -84.6 dBc | -78.5 dBc | -82.8 dBc | |
-| IIP3, blockers | same | 8.15 V, +25.2 dBm | 5.75 V, +22.2 dBm | 7.32 V, +24.3 dBm | |
+| IM3, in band | 1.5 and 2.0 MHz at 62.5 mV each (1 V peak-to-peak differential at the output together), worse of the products at 1.0 and 2.5 MHz against the output tones | -64.1 dBc | -49.8 dBc | -67.0 dBc | -50 dBc at tt |
+| IIP3, in band | same | 2.50 V, +15.0 dBm | 1.10 V, +7.8 dBm | 2.95 V, +16.4 dBm | |
+| IM3, blockers | 11 and 20 MHz at 62.5 mV each, product at 2 MHz referred to the input against the blockers | -90.1 dBc | -78.7 dBc | -81.2 dBc | |
+| IIP3, blockers | same | 11.2 V, +28.0 dBm | 5.81 V, +22.3 dBm | 6.67 V, +23.5 dBm | |
 
 The figures come from the recorded run linearity (`make linearity`) on
-commit 7022916, on transistors with the redrawn SC biquad core extracted
+commit d266136, on transistors with the redrawn SC biquad core extracted
 from its layout and every other block schematic. CI holds the in-band case
 at tt in the row linearity_inband. At ss_cold the in-band products are
-0.08 dB outside that limit, which stands as an open item.
+0.22 dB outside that limit, which stands as an open item.
 
 The blocker product is referred to the input through the channel's gain at
 2 MHz. That gain is the mean in dB of two 5 mV pilot tones at 1.5 and
 2.5 MHz, because a pilot at 2 MHz would hide the product. At tt it reads
 12.21 dB against the 12.22 dB at 2 MHz of the recorded run response, which
-was taken before that change. The product at the output is 15 uV at tt,
-30 uV at ss_cold and 19 uV at ff_hot in the recorded run linearity.
+was taken before that change. The product at the output is 8 uV at tt,
+29 uV at ss_cold and 22 uV at ff_hot in the recorded run linearity, so the
+figure at tt is close to the floor of the record.
 
 The hybrid paper (A DC-Offset-Compensated, CT/DT Hybrid Filter with
 Process-Insensitive Cutoff and Low In-Band Group-Delay Variation for WLAN
 Receivers, Table I) gives an IIP3 of +15 dBm. It states neither its
 reference impedance nor its tones, so the comparison is approximate. Into
-100 ohm differential this filter reaches +15.2 dBm with in-band tones at
-tt, about the paper's figure, +7.9 dBm at ss_cold, and +25.2 dBm with the
+100 ohm differential this filter reaches +15.0 dBm with in-band tones at
+tt, about the paper's figure, +7.8 dBm at ss_cold, and +28.0 dBm with the
 blockers.
 
 ## Curves
@@ -208,5 +209,5 @@ These stand in `signoff/pending` and are printed by every CI run.
 | Floorplan area | 0.091 mm2 | the blocks are stacked on one axis, and the lower capacitor array, 101 um wide, sets the width of the bus trunks that pass it, so the core is larger than the plan's 0.05 mm2 |
 | Model in preamble mode | up to 3.5 dB and 17 deg at tt | the model's DOC is an ideal integrator set to the circuit's corner, while the circuit's preamble loop has a finite DC gain and excess phase near its crossover; normal mode is within 0.12 dB |
 | OTA 1 offset, op-amp gain-bandwidth, DOC range at a low sense common mode | 2.04 mV, 287 to 297 MHz, about 0.1 V | allocations of the plan that the rows above do not need |
-| In-band IM3 at ss_cold | IM3SS against -50 dBc | the charge of the SC biquad's p1 gates on OTA 2's output, which have no dummies, reaches the held value; row linearity_inband holds the figure at tt only |
+| In-band IM3 at ss_cold | -49.8 dBc against -50 dBc | the charge of the SC biquad's p1 gates on OTA 2's output, which have no dummies, reaches the held value; row linearity_inband holds the figure at tt only |
 | CI time | see the README | no margin against the plan's 30 minutes on 8 cores |
