@@ -2,12 +2,11 @@
 """Channel response from a multitone transient record."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from records import RecordError, crossings, read_columns
+from records import RecordError, crossings, print_figures, read_columns
 
 
 def read_record(path):
@@ -95,13 +94,7 @@ def main():
     for frequency, gain in result["tones"]:
         print(f"channel_measure: tone {frequency:6.2f} MHz gain {gain:7.2f} dB", file=sys.stderr)
     names = ("gain_db", "rejection_11mhz_db") if args.no_cutoff else ("gain_db", "cutoff_mhz", "rejection_11mhz_db")
-    for name in names:
-        if not math.isfinite(result[name]):
-            print(f"channel_measure: error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {result[name]:.6g}")
-    return 0
-
+    return print_figures("channel_measure", {name: result[name] for name in names})
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -27,7 +27,7 @@ import sys
 import numpy as np
 
 from channel_measure import held_samples, read_record, spectrum
-from records import RecordError
+from records import RecordError, print_figures
 
 REFERENCE_OHM = 100.0
 
@@ -111,14 +111,7 @@ def main():
         print(f"linearity_measure: error: {error}", file=sys.stderr)
         return 1
 
-    # Print every figure, refusing any that is not finite
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"linearity_measure: error: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return print_figures("linearity_measure", result)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,4 +1,7 @@
-"""Reading of ngspice wrdata records, and level crossings in them."""
+"""Reading of ngspice wrdata records, level crossings in them, and the printing of figures."""
+
+import math
+import sys
 
 import numpy as np
 
@@ -36,3 +39,14 @@ def crossings(time, signal, level, rising):
     index = index[above[index + 1] == rising]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def print_figures(tool, figures):
+    """Print each figure as "name = value" for the sign-off; 1 if any is not finite, else 0."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{tool}: error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
