@@ -22,7 +22,12 @@ vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 vpreamble preamble 0 0
 vdoc_en doc_en 0 {vdd}
 
-xdut inp inn outp outn clk iref rst preamble doc_en vdd 0 hybrid_filter
+* Gain code 0 (12 dB) unless the run sets another
+.param gain_code=0
+vgain1 gain1 0 {vdd*floor(gain_code/2)}
+vgain0 gain0 0 {vdd*(gain_code-2*floor(gain_code/2))}
+
+xdut inp inn outp outn clk iref rst preamble doc_en gain1 gain0 vdd 0 hybrid_filter
 
 * ADC input, 0.5 pF per side
 cadcp outp 0 0.5p

@@ -18,7 +18,7 @@ iref vdd_bench iref 10u
 Rsourcep sourcep inp 100
 Rsourcen sourcen inn 100
 Xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd vss bias
-Xfront inp inn outp outn vcm ibias_opa ibias_opb ibias_doc vss preamble doc_en vdd vss front_end
+Xfront inp inn outp outn vcm ibias_opa ibias_opb ibias_doc vss preamble doc_en vss vss vdd vss front_end
 * Stand in for the SC biquad's input capacitors and the unused bias outputs
 Cloadp outp vss 0.6p
 Cloadn outn vss 0.6p

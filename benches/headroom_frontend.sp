@@ -23,7 +23,7 @@ vrst rst 0 {vdd}
 vpreamble preamble 0 0
 vdoc_en doc_en 0 {vdd}
 
-xf inp inn outp outn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en vdd 0 front_end
+xf inp inn outp outn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en 0 0 vdd 0 front_end
 cloadp outp 0 0.6p
 cloadn outn 0 0.6p
 

@@ -16,7 +16,7 @@ Rsourcep sourcep inp 100 noisy=0
 Rsourcen sourcen inn 100 noisy=0
 
 Xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd 0 bias
-Xfront inp inn outp outn vcm ibias_opa ibias_opb ibias_doc low low high vdd 0 front_end
+Xfront inp inn outp outn vcm ibias_opa ibias_opb ibias_doc low low high 0 0 vdd 0 front_end
 Cloadp outp 0 0.6p
 Cloadn outn 0 0.6p
 Rota1 ibias_ota1 0 60k

@@ -30,7 +30,12 @@ vdoc_en doc_en 0 {vdd}
 vpreamble preamble_logic 0 pwl(0 {vdd} {preamble_fall} {vdd} {preamble_fall + 0.1n} 0)
 xpreamble preamble_logic 0 0 vdd_bench vdd_bench preamble sky130_fd_sc_hd__buf_2
 
-xdut inp inn outp outn clk iref rst preamble doc_en vdd 0 hybrid_filter
+* Gain code 0 (12 dB) unless the run sets another
+.param gain_code=0
+vgain1 gain1 0 {vdd*floor(gain_code/2)}
+vgain0 gain0 0 {vdd*(gain_code-2*floor(gain_code/2))}
+
+xdut inp inn outp outn clk iref rst preamble doc_en gain1 gain0 vdd 0 hybrid_filter
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 

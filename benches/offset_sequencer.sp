@@ -34,7 +34,12 @@ adriver [dpreamble] [preamble_logic] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 xpreamble preamble_logic 0 0 vdd_bench vdd_bench preamble sky130_fd_sc_hd__buf_2
 
-xdut inp inn outp outn clk iref rst preamble doc_en vdd 0 hybrid_filter
+* Gain code 0 (12 dB) unless the run sets another
+.param gain_code=0
+vgain1 gain1 0 {vdd*floor(gain_code/2)}
+vgain0 gain0 0 {vdd*(gain_code-2*floor(gain_code/2))}
+
+xdut inp inn outp outn clk iref rst preamble doc_en gain1 gain0 vdd 0 hybrid_filter
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 

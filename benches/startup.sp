@@ -18,7 +18,12 @@ Rsourcen source inn 100
 
 vclock clock_ideal 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 6.15n 12.5n)
 xclock clock_ideal 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
-xdut inp inn outp outn clk iref rst preamble doc_en vdd 0 hybrid_filter
+* Gain code 0 (12 dB) unless the run sets another
+.param gain_code=0
+vgain1 gain1 0 {vdd*floor(gain_code/2)}
+vgain0 gain0 0 {vdd*(gain_code-2*floor(gain_code/2))}
+
+xdut inp inn outp outn clk iref rst preamble doc_en gain1 gain0 vdd 0 hybrid_filter
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 

@@ -5,16 +5,16 @@
 .include wire_loads_doc.sp
 
 * Continuous-time front end with the offset canceller around the biquad
-.subckt front_end inp inn outp outn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en vdd vss
+.subckt front_end inp inn outp outn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en gain1 gain0 vdd vss
 Xpole inp inn polep polen vdd vss passive_pole
-Xtt polep polen outp outn vcm ibias_opa ibias_opb dinp dinn vdd vss towthomas_biquad
+Xtt polep polen outp outn vcm ibias_opa ibias_opb dinp dinn gain1 gain0 vdd vss towthomas_biquad
 Xdoc outp outn dinp dinn preamble doc_en rst ibias_doc vcm vdd vss offset_canceller
 Xwires polep polen vss front_end_wires
 .ends front_end
 
-.subckt hybrid_filter inp inn outp outn clk iref rst preamble doc_en vdd vss
+.subckt hybrid_filter inp inn outp outn clk iref rst preamble doc_en gain1 gain0 vdd vss
 Xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd vss bias
-Xfront inp inn ttp ttn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en vdd vss front_end
+Xfront inp inn ttp ttn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en gain1 gain0 vdd vss front_end
 
 * Sampled back end
 Xclock clk rst p1 p2 p1b p2b p1eb p2eb vdd vss clock_phases

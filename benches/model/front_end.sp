@@ -20,7 +20,7 @@ iref vdd_bench iref 10u
 Rsourcep sourcep inp 100
 Rsourcen sourcen inn 100
 Xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd vss bias
-Xfront inp inn outp outn vcm ibias_opa ibias_opb ibias_doc vss preamble doc_en vdd vss front_end
+Xfront inp inn outp outn vcm ibias_opa ibias_opb ibias_doc vss preamble doc_en vss vss vdd vss front_end
 Cloadp outp vss @SC_LOAD@
 Cloadn outn vss @SC_LOAD@
 Rota1 ibias_ota1 vss 60k
