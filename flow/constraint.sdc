@@ -39,6 +39,15 @@ set_input_delay 0 -clock clk $config_inputs
 set_max_delay $period -ignore_clock_latency -from $config_inputs
 set_false_path -hold -from $config_inputs
 
-# Leave preamble 4 ns of the period for its wire into the channel
-set_output_delay -max 4.0 -clock clk [get_ports preamble]
-set_output_delay -min 0.0 -clock clk [get_ports preamble]
+# gain_in arrives with gain_strobe and is held for three periods after the
+# strobe rises. gain takes it unsynchronised on the load edge, at least two
+# periods after the strobe, so it gets the same bound and no hold check.
+set gain_inputs [get_ports {gain_in[*]}]
+set_input_delay 0 -clock clk $gain_inputs
+set_max_delay $period -ignore_clock_latency -from $gain_inputs
+set_false_path -hold -from $gain_inputs
+
+# Leave preamble and gain 4 ns of the period for their wires into the channel
+set mode_outputs [get_ports {preamble gain[*]}]
+set_output_delay -max 4.0 -clock clk $mode_outputs
+set_output_delay -min 0.0 -clock clk $mode_outputs

@@ -5,8 +5,10 @@ module mode_sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        gain_strobe,
+    input  logic [1:0]  gain_in,
     input  logic [11:0] hold_cycles,
-    output logic        preamble
+    output logic        preamble,
+    output logic [1:0]  gain
 );
 
     logic [1:0]  reset_sync;
@@ -16,6 +18,7 @@ module mode_sequencer (
     logic [11:0] remaining;
     logic [11:0] remaining_next;
     logic        strobe_rise;
+    logic        load;
 
     // Release reset through two flops on clk. Assertion stays asynchronous;
     // a release between recovery and removal must not let restart leave
@@ -38,10 +41,11 @@ module mode_sequencer (
     end
 
     assign strobe_rise = strobe_sync[1] & ~strobe_sync[2];
+    assign load = restart | strobe_rise;
 
     // Load the count after reset and on every strobe, then count down
     always_comb begin
-        if (restart || strobe_rise)
+        if (load)
             remaining_next = hold_cycles;
         else if (remaining != 12'd0)
             remaining_next = remaining - 12'd1;
@@ -60,6 +64,16 @@ module mode_sequencer (
             remaining <= remaining_next;
             preamble  <= remaining_next != 12'd0;
         end
+    end
+
+    // Load gain with the count, whether or not preamble rises. gain_in is
+    // taken without a synchroniser because the gain control holds it for
+    // three periods after the strobe rises, past the load edge.
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            gain <= 2'b00;
+        else if (load)
+            gain <= gain_in;
     end
 
 endmodule

@@ -8,8 +8,10 @@ module mode_sequencer_reset_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        gain_strobe = 1'b0;
+    logic [1:0]  gain_in = 2'b00;
     logic [11:0] hold_cycles = 12'd5;
     logic        preamble;
+    logic [1:0]  gain;
 
     integer seed = 7;
     int     samples = 0;
@@ -20,23 +22,32 @@ module mode_sequencer_reset_tb;
         .clk(clk),
         .rst_n(rst_n),
         .gain_strobe(gain_strobe),
+        .gain_in(gain_in),
         .hold_cycles(hold_cycles),
-        .preamble(preamble)
+        .preamble(preamble),
+        .gain(gain)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Sample the output on both clock edges from the first edge after reset
+    // Count one unknown output bit
+    task automatic check_known(input logic value, input string name);
+        if ($isunknown(value)) begin
+            unknown++;
+            $display("FAIL at %t: %s is %b", $realtime, name, value);
+        end
+    endtask
+
+    // Sample every output bit on both clock edges from the first edge after reset
     always @(clk) begin
         if (clk && !rst_n)
             armed = 1'b1;
         if (armed) begin
             #0.5;
             samples++;
-            if ($isunknown(preamble)) begin
-                unknown++;
-                $display("FAIL at %t: preamble is %b", $realtime, preamble);
-            end
+            check_known(preamble, "preamble");
+            check_known(gain[1], "gain[1]");
+            check_known(gain[0], "gain[0]");
         end
     end
 
@@ -45,6 +56,7 @@ module mode_sequencer_reset_tb;
     endfunction
 
     initial begin
+        real width;
         $timeformat(-9, 2, " ns", 0);
         if ($value$plusargs("seed=%d", seed))
             $display("mode_sequencer_reset_tb: seed %0d", seed);
@@ -53,13 +65,20 @@ module mode_sequencer_reset_tb;
         #(3 * PERIOD + random_delay(PERIOD));
         rst_n = 1'b1;
 
-        // Strobes and resets at random times
+        // Strobes with random codes, and resets, at random times
         for (int trial = 0; trial < 60; trial++) begin
             #(random_delay(20 * PERIOD));
             hold_cycles = 12'($unsigned($random(seed)) % 16);
+            gain_in = 2'($unsigned($random(seed)) % 4);
             gain_strobe = 1'b1;
-            #(PERIOD + 0.2 + random_delay(3 * PERIOD));
+            width = PERIOD + 0.2 + random_delay(3 * PERIOD);
+            #(width);
             gain_strobe = 1'b0;
+
+            // Hold the code three periods from the strobe, then move it
+            if (width < 3 * PERIOD)
+                #(3 * PERIOD - width);
+            gain_in = 2'($unsigned($random(seed)) % 4);
             if (trial % 6 == 5) begin
                 #(random_delay(5 * PERIOD));
                 rst_n = 1'b0;
