@@ -310,16 +310,17 @@ Cases from the review of the model and logic plan
      - Minor
      - The testbench checks that preamble rises on the second or third edge
        after each strobe. A bypassed synchronizer gave 54 failures in
-       Icarus in a scratch run, and the planted count fault gives 102 in
-       Icarus and Verilator together.
+       Icarus in a scratch run, and the planted count fault gives 234 in
+       Icarus and Verilator together (scratch run of 23 December 2026).
      - Row sequencer_bench; fault count_short
    * - The flow bench printed setup slack only, while the synchronizer hops
        are hold paths at the fast corner.
      - Minor
      - The flow bench times the routed block with one corner's Liberty at a
        time and prints the worse of setup and hold at each. Hold is the
-       worse at both (0.638 ns slow, 0.162 ns fast, the fast one on the
-       synchronizer hops), with a 5% derate.
+       worse at both, with a 5% derate. With the gain ports it is 0.310 ns
+       slow and 0.129 ns fast, both on the removal of the count flops'
+       reset (scratch run of 23 December 2026).
      - Rows sequencer_route, sequencer_slack_slow and sequencer_slack_fast
 
 Cases from the review of the plan after the specification
@@ -327,9 +328,9 @@ Cases from the review of the plan after the specification
 
 The plan for the SC core's settling and linearity, the gain step and the
 Q path was reviewed by reading, with hand calculations, a small numerical
-model of the Tow-Thomas front end and the recorded runs. The gain step and
-the Q path are not built yet, so their cases are covered by that later work
-and stay open in ``signoff/pending``.
+model of the Tow-Thomas front end and the recorded runs. The gain step's
+analog part and the Q path are not built yet, so their cases are covered by
+that later work and stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -344,12 +345,14 @@ and stay open in ``signoff/pending``.
        leave a gain register clocked on preamble's rising edge at the old
        code, and gain_in need not be stable at the capture edge.
      - Serious
-     - Planned: gain loads on every edge on which the count loads, whatever
+     - gain loads on every edge on which the count loads, whatever
        preamble and hold_cycles are, and gain_in is held three periods
-       after the strobe rises. Not built yet.
-     - The gain-step work (sequencer testbench cases for a strobe during a
-       count, hold_cycles of 0 and reset release, each checking gain);
-       open item gain_step
+       after the strobe rises. The testbench checks gain after every
+       strobe and reset release, against a gain_in that changes to another
+       code three periods after the strobe. The planted fault that loads
+       gain only when preamble rises gives 136 failures in Icarus and
+       Verilator together (scratch run of 23 December 2026).
+     - Row sequencer_bench; fault gain_on_preamble
    * - The settling plan blamed the main loop and slewing, not the
        boosters: OTA 2's tail decays with 0.9 to 1.0 ns at ss_cold where
        its main loop alone would give about 0.5 ns, the ring of the

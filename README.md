@@ -158,7 +158,7 @@ last on each.
 | track_hold | inp inn outp outn trkeb | LVT transmission gates with half-size dummies and 0.5 pF hold capacitors, driven from the early phase p1eb through their own inverters |
 | clock_phases | clk rst p1 p2 p1b p2b p1eb p2eb | non-overlapping two-phase generator; p1eb, p2eb are the early phases, active low |
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |
-| mode_sequencer (`rtl/`) | clk rst_n gain_strobe hold_cycles[11:0] preamble | preamble high for hold_cycles clock cycles after reset and after each strobe |
+| mode_sequencer (`rtl/`) | clk rst_n gain_strobe gain_in[1:0] hold_cycles[11:0] preamble gain[1:0] | preamble high for hold_cycles clock cycles after reset and after each strobe, and gain loaded from gain_in on the same edges |
 
 Each bias output sources 10 uA into the consumer's diode-connected NFET. The
 input common mode is vdd/2 within 0.1 V, driven through 100 ohm per side, and
@@ -327,15 +327,18 @@ You can run the model alone from a parameter file:
 
 ## Mode sequencer
 
-`rtl/mode_sequencer.sv` drives the DOC's preamble input.
+`rtl/mode_sequencer.sv` drives the DOC's preamble input and the gain code of
+the first biquad.
 
 | Pin | Direction | Function |
 |---|---|---|
 | clk | input | the 80 MHz sampling clock |
 | rst_n | input | active-low reset, asserted asynchronously and released through two flops on clk |
 | gain_strobe | input | gain-change strobe from another clock domain; its rising edge passes two flops |
+| gain_in[1:0] | input | gain code from the receiver's gain control, sent with gain_strobe and not synchronised |
 | hold_cycles[11:0] | input | preamble length in clock cycles, static while a count is loaded |
 | preamble | output | high for preamble mode |
+| gain[1:0] | output | gain code of the first biquad, 00 while rst_n is low |
 
 preamble is high while rst_n is low and falls hold_cycles cycles after the
 third rising clk edge that follows the release of rst_n. After each rising
@@ -344,19 +347,40 @@ hold_cycles cycles. A strobe during a count restarts it, hold_cycles of 0
 gives no preamble after a strobe, and gain_strobe must stay high for at least
 one clock period and 0.2 ns.
 
+gain loads from gain_in on the same edge as the count, which is the third
+clk edge after the release of rst_n and the third after each rising edge of
+gain_strobe. It loads whatever preamble and hold_cycles are, so a strobe
+during a count and a strobe with hold_cycles of 0 both change the gain, and
+the code present at reset release is taken. When preamble rises it rises on
+the edge on which gain changes. You must hold gain_in for three clock periods
+after gain_strobe rises, or after rst_n is released.
+
+| gain[1:0] | Gain of the first biquad |
+|---|---|
+| 0 (reset) | 12 dB |
+| 1 | 6 dB |
+| 2 | 0 dB |
+| 3 | -6 dB |
+
 The bench sequencer (`scripts/sequencer_bench.py`) runs the self-checking
 testbench `tb/mode_sequencer_tb.sv` in Icarus and Verilator: reset releases
 and strobes at random phases of clk from fixed seeds, strobes of the minimum
-width, hold_cycles of 0, 1 and 4095, long strobes, strobes during a count and
-reset during a count, 393 checks of the preamble count and of the latency
-from each strobe. The reset test `tb/mode_sequencer_reset_tb.sv` runs in
-Icarus and counts every unknown output from the first clock edge after reset.
+width, every change of gain code, hold_cycles of 0, 1 and 4095, long strobes,
+strobes during a count (with hold_cycles of 0 too), reset during a count and
+gain_in changing with no strobe. Each strobe and reset release brings a new
+gain code that is replaced by another three periods later. The testbench
+makes 1,074 checks of the preamble count, of the gain code and of the latency
+of both from each strobe and reset release. The reset test
+`tb/mode_sequencer_reset_tb.sv` runs in Icarus and counts every unknown
+output bit (preamble and both gain bits) from the first clock edge after
+reset.
 The bench sequencer_flow (`flow/run_flow.sh`) takes the RTL through the
 kit's stock OpenROAD flow on sky130hd at 80 MHz with a 5% derate, then times
 the routed block with the slow and the fast Liberty one at a time and prints
 the routing violations and the worse of setup and hold at each corner. The
-fault `tests/faults/count_short.patch` loads the count one short, which the
-testbench must catch.
+fault `tests/faults/count_short.patch` loads the count one short, and
+`tests/faults/gain_on_preamble.patch` loads gain only when preamble rises.
+The testbench must catch both.
 
 ## Documents
 

@@ -12,7 +12,8 @@ ADC. A DC-offset canceller (DOC) closes around the Tow-Thomas biquad. Its
 corner is wide (about 0.6 MHz) in preamble mode, so the offset is acquired
 quickly after a gain change, and narrow (about 11 kHz) in normal mode. A
 mode sequencer in SystemVerilog holds preamble mode for a programmed number
-of clock cycles after reset and after each gain-change strobe.
+of clock cycles after reset and after each gain-change strobe, and loads the
+gain code of the first biquad on the same clock edges.
 
 The deliverables are the transistor-level SPICE subcircuits under `design/`
 (top level `hybrid_filter`), the drawn SC biquad core (`make layout`), the
@@ -33,7 +34,8 @@ model `model/hybrid_filter_model.sv` for chip simulations.
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The mode sequencer (`rtl/mode_sequencer.sv`) is a separate block with the pins
-clk, rst_n, gain_strobe, hold_cycles[11:0] and preamble.
+clk, rst_n, gain_strobe, gain_in[1:0], hold_cycles[11:0], preamble and
+gain[1:0].
 
 ## Operation
 
@@ -61,20 +63,30 @@ benches use hold_cycles = 96 (1.2 us).
 
 ### Mode sequencer timing
 
-| Event | preamble |
+| Event | preamble | gain |
+|---|---|---|
+| rst_n low | high at once (asynchronous) | 00 at once (asynchronous) |
+| rst_n rises | falls hold_cycles cycles after the third rising clk edge that follows | takes gain_in on that third edge |
+| gain_strobe rises | rises on the third rising clk edge that follows, then stays high for exactly hold_cycles cycles | takes gain_in on that third edge |
+| gain_strobe rises during a count | the count restarts from hold_cycles | takes gain_in on that third edge |
+| hold_cycles = 0 | a strobe gives no preamble | takes gain_in on that third edge |
+
+| gain[1:0] | Gain of the first biquad |
 |---|---|
-| rst_n low | high at once (asynchronous) |
-| rst_n rises | falls hold_cycles cycles after the third rising clk edge that follows |
-| gain_strobe rises | rises on the third rising clk edge that follows, then stays high for exactly hold_cycles cycles |
-| gain_strobe rises during a count | the count restarts from hold_cycles |
-| hold_cycles = 0 | a strobe gives no preamble |
+| 0 (reset) | 12 dB |
+| 1 | 6 dB |
+| 2 | 0 dB |
+| 3 | -6 dB |
 
 gain_strobe may come from another clock domain. It must stay high for at
 least one clock period and 0.2 ns, and low for as long between strobes.
 hold_cycles must be stable from the strobe's rising edge until the count is
-loaded, three clock edges later. The sequencer routes at 80 MHz on sky130hd
-with 0.64 ns of hold slack at the slow corner and 0.16 ns at the fast corner
-(bench sequencer_flow, worse of setup and hold with a 5% derate).
+loaded, three clock edges later. gain_in is sent with the strobe and is not
+synchronised, so you must hold it for three clock periods after gain_strobe
+rises or rst_n is released. The sequencer with its gain ports routes at
+80 MHz on sky130hd with 0.31 ns of slack at the slow corner and 0.13 ns at
+the fast corner (bench sequencer_flow, scratch run of 23 December 2026, worse
+of setup and hold with a 5% derate).
 
 ## Electrical characteristics
 
@@ -115,9 +127,10 @@ cutoff error come from the model.
 
 The noise figure is an estimate from .noise of the continuous-time part,
 because ngspice has no periodic noise analysis and its devices are silent in
-transient. The sequencer passes its testbench (393 checks in Icarus and in
-Verilator) and its reset test with no failure and no unknown output, and
-routes with no violation (bench sequencer and sequencer_flow).
+transient. The sequencer with its gain ports passes its testbench (1,074
+checks in Icarus and in Verilator) and its reset test with no failure and no
+unknown output bit, and routes with no violation (benches sequencer and
+sequencer_flow, scratch runs of 23 December 2026).
 
 The model runs about 2,000 to 3,000 times faster than the transistors per
 simulated microsecond (model_speed_ratio of the model bench in the same CI
