@@ -318,9 +318,8 @@ Cases from the review of the model and logic plan
      - Minor
      - The flow bench times the routed block with one corner's Liberty at a
        time and prints the worse of setup and hold at each. Hold is the
-       worse at both, with a 5% derate. With the gain ports it is 0.310 ns
-       slow and 0.129 ns fast, both on the removal of the count flops'
-       reset (scratch run of 23 December 2026).
+       worse at both, with a 5% derate. With the gain ports it is 0.274 ns
+       slow and 0.118 ns fast (scratch run of 24 December 2026).
      - Rows sequencer_route, sequencer_slack_slow and sequencer_slack_fast
 
 Cases from the review of the plan after the specification

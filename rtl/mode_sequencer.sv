@@ -19,6 +19,7 @@ module mode_sequencer (
     logic [11:0] remaining_next;
     logic        strobe_rise;
     logic        load;
+    logic [1:0]  gain_staged;
 
     // Release reset through two flops on clk. Assertion stays asynchronous;
     // a release between recovery and removal must not let restart leave
@@ -66,14 +67,21 @@ module mode_sequencer (
         end
     end
 
-    // Load gain with the count, whether or not preamble rises. gain_in is
-    // taken without a synchroniser because the gain control holds it for
-    // three periods after the strobe rises, past the load edge.
+    // Stage gain_in until the synchronised strobe arrives. It is taken one
+    // edge ahead of the load edge, so a gain_in held three periods after the
+    // strobe rises has a period of margin on each side; it needs no
+    // synchroniser because it is stable over that edge.
+    always_ff @(posedge clk) begin
+        if (!strobe_sync[1])
+            gain_staged <= gain_in;
+    end
+
+    // Load gain with the count, whether or not preamble rises
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n)
             gain <= 2'b00;
         else if (load)
-            gain <= gain_in;
+            gain <= gain_staged;
     end
 
 endmodule

@@ -353,7 +353,9 @@ gain_strobe. It loads whatever preamble and hold_cycles are, so a strobe
 during a count and a strobe with hold_cycles of 0 both change the gain, and
 the code present at reset release is taken. When preamble rises it rises on
 the edge on which gain changes. You must hold gain_in for three clock periods
-after gain_strobe rises, or after rst_n is released.
+after gain_strobe rises, or after rst_n is released. The sequencer samples
+gain_in on the edge before the load edge, so that window leaves a clock
+period of margin on each side.
 
 | gain[1:0] | Gain of the first biquad |
 |---|---|

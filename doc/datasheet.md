@@ -83,10 +83,13 @@ least one clock period and 0.2 ns, and low for as long between strobes.
 hold_cycles must be stable from the strobe's rising edge until the count is
 loaded, three clock edges later. gain_in is sent with the strobe and is not
 synchronised, so you must hold it for three clock periods after gain_strobe
-rises or rst_n is released. The sequencer with its gain ports routes at
-80 MHz on sky130hd with 0.31 ns of slack at the slow corner and 0.13 ns at
-the fast corner (bench sequencer_flow, scratch run of 23 December 2026, worse
-of setup and hold with a 5% derate).
+rises or rst_n is released. It is sampled one edge ahead of the load edge,
+which leaves a clock period of margin at either end of that window.
+
+The sequencer with its gain ports routes at 80 MHz on sky130hd with 0.27 ns
+of slack at the slow corner and 0.12 ns at the fast corner (bench
+sequencer_flow, scratch run of 24 December 2026, worse of setup and hold with
+a 5% derate).
 
 ## Electrical characteristics
 
