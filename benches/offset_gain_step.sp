@@ -65,7 +65,8 @@ meas tran step_rise when v(preamble)=0.8 rise=1 from=0.2u
 meas tran switch_over when v(preamble)=0.8 fall=2
 meas tran gain1_start find v(gain1) at=0.5u
 meas tran gain1_end find v(gain1) at=2.4u
-print first_fall step_rise switch_over gain1_start gain1_end
+let sequence_ok = (gain1_start gt 0.8) and (gain1_end lt 0.8) and (switch_over gt 1.7u) and (switch_over lt 1.95u)
+print first_fall step_rise switch_over gain1_start gain1_end sequence_ok
 
 * Average the held output over one 0.8 us period of the tones before the
 * switch-over and over 0.3 us after it
