@@ -13,85 +13,137 @@ module clock_phases_model (
   assign p2 = ~(clk | rst);
 endmodule
 
-// Passive pole and Tow-Thomas biquad as one state-space system
+// Passive pole and Tow-Thomas biquad as one state-space system, one set of
+// equations a gain code
 module front_end_model #(
   parameter real CLOCK_HZ = 80e6,
   parameter real FE_GAIN = 4.0,
   parameter real POLE_HZ = 12e6,
   parameter real TT_F0_HZ = 13e6,
   parameter real TT_Q = 0.8,
+  parameter real FE_GAIN_1 = 2.0,
+  parameter real POLE_HZ_1 = 12e6,
+  parameter real TT_F0_HZ_1 = 13e6,
+  parameter real TT_Q_1 = 0.8,
+  parameter real FE_GAIN_2 = 1.0,
+  parameter real POLE_HZ_2 = 12e6,
+  parameter real TT_F0_HZ_2 = 13e6,
+  parameter real TT_Q_2 = 0.8,
+  parameter real FE_GAIN_3 = 0.5,
+  parameter real POLE_HZ_3 = 12e6,
+  parameter real TT_F0_HZ_3 = 13e6,
+  parameter real TT_Q_3 = 0.8,
   parameter real FE_OFFSET_V = 0.0
 ) (
-  input  real vin,
-  input  real correction,
-  output real vtt
+  input  real        vin,
+  input  real        correction,
+  input  logic [1:0] gain,
+  output real        vtt
 );
   localparam real PI = 3.14159265358979;
   localparam real STEP = 1.0 / (16.0 * CLOCK_HZ);
-  localparam real WP = 2.0 * PI * POLE_HZ;
-  localparam real W0 = 2.0 * PI * TT_F0_HZ;
+
+  function automatic real code_gain(input integer code);
+    case (code)
+      0: code_gain = FE_GAIN;
+      1: code_gain = FE_GAIN_1;
+      2: code_gain = FE_GAIN_2;
+      default: code_gain = FE_GAIN_3;
+    endcase
+  endfunction
+
+  function automatic real code_pole(input integer code);
+    case (code)
+      0: code_pole = 2.0 * PI * POLE_HZ;
+      1: code_pole = 2.0 * PI * POLE_HZ_1;
+      2: code_pole = 2.0 * PI * POLE_HZ_2;
+      default: code_pole = 2.0 * PI * POLE_HZ_3;
+    endcase
+  endfunction
+
+  function automatic real code_w0(input integer code);
+    case (code)
+      0: code_w0 = 2.0 * PI * TT_F0_HZ;
+      1: code_w0 = 2.0 * PI * TT_F0_HZ_1;
+      2: code_w0 = 2.0 * PI * TT_F0_HZ_2;
+      default: code_w0 = 2.0 * PI * TT_F0_HZ_3;
+    endcase
+  endfunction
+
+  function automatic real code_q(input integer code);
+    case (code)
+      0: code_q = TT_Q;
+      1: code_q = TT_Q_1;
+      2: code_q = TT_Q_2;
+      default: code_q = TT_Q_3;
+    endcase
+  endfunction
 
   // States: pole voltage, lossy integrator (op-amp A), integrator (op-amp B)
   // Inputs: source voltage, offset less the DOC correction in output units
   real a [0:2][0:2];
   real b [0:2][0:1];
-  real m [0:2][0:2];
-  real n [0:2][0:1];
+  real m [0:3][0:2][0:2];
+  real n [0:3][0:2][0:1];
   real x [0:2];
   real u [0:1];
   real u_last [0:1];
 
   real augmented [0:2][0:5];
-  real pivot, factor, next [0:2];
-  integer i, j, k;
+  real wp, w0, pivot, factor, next [0:2];
+  integer code, i, j, k;
 
   initial begin
-    // Write the equations
-    //   dpole/dt = WP (vin - pole)
-    //   dlossy/dt = W0 (FE_GAIN pole + FE_OFFSET_V - correction - vtt) - W0 / TT_Q lossy
-    //   dvtt/dt = W0 lossy
-    for (i = 0; i < 3; i = i + 1) begin
-      for (j = 0; j < 3; j = j + 1) a[i][j] = 0.0;
-      for (j = 0; j < 2; j = j + 1) b[i][j] = 0.0;
-    end
-    a[0][0] = -WP;
-    b[0][0] = WP;
-    a[1][0] = W0 * FE_GAIN;
-    a[1][1] = -W0 / TT_Q;
-    a[1][2] = -W0;
-    b[1][1] = W0;
-    a[2][1] = W0;
-
-    // Discretize by the trapezoidal rule:
-    //   (I - STEP A / 2) x[k+1] = (I + STEP A / 2) x[k] + STEP B (u[k] + u[k+1]) / 2
-    for (i = 0; i < 3; i = i + 1) begin
-      for (j = 0; j < 3; j = j + 1) begin
-        augmented[i][j] = (i == j ? 1.0 : 0.0) - 0.5 * STEP * a[i][j];
-        augmented[i][j + 3] = (i == j ? 1.0 : 0.0) + 0.5 * STEP * a[i][j];
-      end
-    end
-
-    // Solve for m = (I - STEP A / 2)^-1 (I + STEP A / 2) by Gauss-Jordan elimination
-    for (k = 0; k < 3; k = k + 1) begin
-      pivot = augmented[k][k];
-      for (j = 0; j < 6; j = j + 1) augmented[k][j] = augmented[k][j] / pivot;
+    for (code = 0; code < 4; code = code + 1) begin
+      // Write the equations
+      //   dpole/dt = WP (vin - pole)
+      //   dlossy/dt = W0 (FE_GAIN pole + FE_OFFSET_V - correction - vtt) - W0 / TT_Q lossy
+      //   dvtt/dt = W0 lossy
+      wp = code_pole(code);
+      w0 = code_w0(code);
       for (i = 0; i < 3; i = i + 1) begin
-        if (i != k) begin
-          factor = augmented[i][k];
-          for (j = 0; j < 6; j = j + 1) augmented[i][j] = augmented[i][j] - factor * augmented[k][j];
+        for (j = 0; j < 3; j = j + 1) a[i][j] = 0.0;
+        for (j = 0; j < 2; j = j + 1) b[i][j] = 0.0;
+      end
+      a[0][0] = -wp;
+      b[0][0] = wp;
+      a[1][0] = w0 * code_gain(code);
+      a[1][1] = -w0 / code_q(code);
+      a[1][2] = -w0;
+      b[1][1] = w0;
+      a[2][1] = w0;
+
+      // Discretize by the trapezoidal rule:
+      //   (I - STEP A / 2) x[k+1] = (I + STEP A / 2) x[k] + STEP B (u[k] + u[k+1]) / 2
+      for (i = 0; i < 3; i = i + 1) begin
+        for (j = 0; j < 3; j = j + 1) begin
+          augmented[i][j] = (i == j ? 1.0 : 0.0) - 0.5 * STEP * a[i][j];
+          augmented[i][j + 3] = (i == j ? 1.0 : 0.0) + 0.5 * STEP * a[i][j];
         end
       end
-    end
-    for (i = 0; i < 3; i = i + 1)
-      for (j = 0; j < 3; j = j + 1) m[i][j] = augmented[i][j + 3];
 
-    // Form n = (I - STEP A / 2)^-1 STEP B / 2 from m, since (I - STEP A / 2)^-1 = (I + m) / 2
-    for (i = 0; i < 3; i = i + 1)
-      for (j = 0; j < 2; j = j + 1) begin
-        n[i][j] = 0.0;
-        for (k = 0; k < 3; k = k + 1)
-          n[i][j] = n[i][j] + 0.5 * ((i == k ? 1.0 : 0.0) + m[i][k]) * 0.5 * STEP * b[k][j];
+      // Solve for m = (I - STEP A / 2)^-1 (I + STEP A / 2) by Gauss-Jordan elimination
+      for (k = 0; k < 3; k = k + 1) begin
+        pivot = augmented[k][k];
+        for (j = 0; j < 6; j = j + 1) augmented[k][j] = augmented[k][j] / pivot;
+        for (i = 0; i < 3; i = i + 1) begin
+          if (i != k) begin
+            factor = augmented[i][k];
+            for (j = 0; j < 6; j = j + 1) augmented[i][j] = augmented[i][j] - factor * augmented[k][j];
+          end
+        end
       end
+      for (i = 0; i < 3; i = i + 1)
+        for (j = 0; j < 3; j = j + 1) m[code][i][j] = augmented[i][j + 3];
+
+      // Form n = (I - STEP A / 2)^-1 STEP B / 2 from m, since (I - STEP A / 2)^-1 = (I + m) / 2
+      for (i = 0; i < 3; i = i + 1)
+        for (j = 0; j < 2; j = j + 1) begin
+          n[code][i][j] = 0.0;
+          for (k = 0; k < 3; k = k + 1)
+            n[code][i][j] = n[code][i][j] + 0.5 * ((i == k ? 1.0 : 0.0) + m[code][i][k]) * 0.5 * STEP * b[k][j];
+        end
+    end
 
     // Start at rest
     for (i = 0; i < 3; i = i + 1) x[i] = 0.0;
@@ -104,19 +156,17 @@ module front_end_model #(
     // biquad reads the front end half a step late, a fixed delay. An edge that
     // landed on a step would race it. The output is updated nonblocking, so
     // the DOC, which steps at the same instants, reads the previous step.
+    // The states are node voltages, which a change of code leaves in place,
+    // so a new code takes effect from the next step on the present states.
     #(0.5 * STEP * 1e9);
     forever begin
+      code = gain;
       u[0] = vin;
       u[1] = FE_OFFSET_V - correction;
-      next[0] = m[0][0] * x[0] + m[0][1] * x[1] + m[0][2] * x[2]
-                + n[0][0] * (u_last[0] + u[0]) + n[0][1] * (u_last[1] + u[1]);
-      next[1] = m[1][0] * x[0] + m[1][1] * x[1] + m[1][2] * x[2]
-                + n[1][0] * (u_last[0] + u[0]) + n[1][1] * (u_last[1] + u[1]);
-      next[2] = m[2][0] * x[0] + m[2][1] * x[1] + m[2][2] * x[2]
-                + n[2][0] * (u_last[0] + u[0]) + n[2][1] * (u_last[1] + u[1]);
-      x[0] = next[0];
-      x[1] = next[1];
-      x[2] = next[2];
+      for (i = 0; i < 3; i = i + 1)
+        next[i] = m[code][i][0] * x[0] + m[code][i][1] * x[1] + m[code][i][2] * x[2]
+                  + n[code][i][0] * (u_last[0] + u[0]) + n[code][i][1] * (u_last[1] + u[1]);
+      for (i = 0; i < 3; i = i + 1) x[i] = next[i];
       u_last[0] = u[0];
       u_last[1] = u[1];
       vtt <= x[2];
@@ -281,6 +331,18 @@ module hybrid_filter_model #(
   parameter real POLE_HZ = 12e6,
   parameter real TT_F0_HZ = 13e6,
   parameter real TT_Q = 0.8,
+  parameter real FE_GAIN_1 = 2.0,
+  parameter real POLE_HZ_1 = 12e6,
+  parameter real TT_F0_HZ_1 = 13e6,
+  parameter real TT_Q_1 = 0.8,
+  parameter real FE_GAIN_2 = 1.0,
+  parameter real POLE_HZ_2 = 12e6,
+  parameter real TT_F0_HZ_2 = 13e6,
+  parameter real TT_Q_2 = 0.8,
+  parameter real FE_GAIN_3 = 0.5,
+  parameter real POLE_HZ_3 = 12e6,
+  parameter real TT_F0_HZ_3 = 13e6,
+  parameter real TT_Q_3 = 0.8,
   parameter real DOC_NORMAL_HZ = 10e3,
   parameter real DOC_PREAMBLE_HZ = 0.6e6,
   parameter real FE_OFFSET_V = 0.0,
@@ -300,14 +362,15 @@ module hybrid_filter_model #(
   parameter real TH_OFFSET_V = 0.0,
   parameter real VCM = 0.9
 ) (
-  input  real  inp,
-  input  real  inn,
-  input  logic clk,
-  input  logic rst,
-  input  logic preamble,
-  input  logic doc_en,
-  output real  outp,
-  output real  outn
+  input  real        inp,
+  input  real        inn,
+  input  logic       clk,
+  input  logic       rst,
+  input  logic       preamble,
+  input  logic       doc_en,
+  input  logic [1:0] gain,
+  output real        outp,
+  output real        outn
 );
   real vin, vtt, correction, sc_out, held;
   logic p1, p2;
@@ -316,15 +379,23 @@ module hybrid_filter_model #(
   // nodes carry the source voltage and FE_GAIN counts from the source.
   always @* vin = inp - inn;
 
+  // Stop on an unknown gain code, which would select no set of equations
+  always @(gain)
+    if (^gain === 1'bx) $fatal(1, "hybrid_filter_model: gain is %b at %0t", gain, $time);
+
   clock_phases_model phases (
     .clk(clk), .rst(rst), .p1(p1), .p2(p2)
   );
 
   front_end_model #(
     .CLOCK_HZ(CLOCK_HZ), .FE_GAIN(FE_GAIN), .POLE_HZ(POLE_HZ),
-    .TT_F0_HZ(TT_F0_HZ), .TT_Q(TT_Q), .FE_OFFSET_V(FE_OFFSET_V)
+    .TT_F0_HZ(TT_F0_HZ), .TT_Q(TT_Q),
+    .FE_GAIN_1(FE_GAIN_1), .POLE_HZ_1(POLE_HZ_1), .TT_F0_HZ_1(TT_F0_HZ_1), .TT_Q_1(TT_Q_1),
+    .FE_GAIN_2(FE_GAIN_2), .POLE_HZ_2(POLE_HZ_2), .TT_F0_HZ_2(TT_F0_HZ_2), .TT_Q_2(TT_Q_2),
+    .FE_GAIN_3(FE_GAIN_3), .POLE_HZ_3(POLE_HZ_3), .TT_F0_HZ_3(TT_F0_HZ_3), .TT_Q_3(TT_Q_3),
+    .FE_OFFSET_V(FE_OFFSET_V)
   ) front_end (
-    .vin(vin), .correction(correction), .vtt(vtt)
+    .vin(vin), .correction(correction), .gain(gain), .vtt(vtt)
   );
 
   offset_canceller_model #(

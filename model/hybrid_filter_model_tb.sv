@@ -7,6 +7,18 @@ module hybrid_filter_model_tb #(
   parameter real POLE_HZ = 12e6,
   parameter real TT_F0_HZ = 13e6,
   parameter real TT_Q = 0.8,
+  parameter real FE_GAIN_1 = 2.0,
+  parameter real POLE_HZ_1 = 12e6,
+  parameter real TT_F0_HZ_1 = 13e6,
+  parameter real TT_Q_1 = 0.8,
+  parameter real FE_GAIN_2 = 1.0,
+  parameter real POLE_HZ_2 = 12e6,
+  parameter real TT_F0_HZ_2 = 13e6,
+  parameter real TT_Q_2 = 0.8,
+  parameter real FE_GAIN_3 = 0.5,
+  parameter real POLE_HZ_3 = 12e6,
+  parameter real TT_F0_HZ_3 = 13e6,
+  parameter real TT_Q_3 = 0.8,
   parameter real DOC_NORMAL_HZ = 10e3,
   parameter real DOC_PREAMBLE_HZ = 0.6e6,
   parameter real FE_OFFSET_V = 0.0,
@@ -44,21 +56,26 @@ module hybrid_filter_model_tb #(
 
   real inp, inn, outp, outn;
   logic clk, rst, preamble, doc_en;
+  logic [1:0] gain;
 
   hybrid_filter_model #(
     .CLOCK_HZ(CLOCK_HZ), .FE_GAIN(FE_GAIN), .POLE_HZ(POLE_HZ), .TT_F0_HZ(TT_F0_HZ),
-    .TT_Q(TT_Q), .DOC_NORMAL_HZ(DOC_NORMAL_HZ), .DOC_PREAMBLE_HZ(DOC_PREAMBLE_HZ),
+    .TT_Q(TT_Q),
+    .FE_GAIN_1(FE_GAIN_1), .POLE_HZ_1(POLE_HZ_1), .TT_F0_HZ_1(TT_F0_HZ_1), .TT_Q_1(TT_Q_1),
+    .FE_GAIN_2(FE_GAIN_2), .POLE_HZ_2(POLE_HZ_2), .TT_F0_HZ_2(TT_F0_HZ_2), .TT_Q_2(TT_Q_2),
+    .FE_GAIN_3(FE_GAIN_3), .POLE_HZ_3(POLE_HZ_3), .TT_F0_HZ_3(TT_F0_HZ_3), .TT_Q_3(TT_Q_3),
+    .DOC_NORMAL_HZ(DOC_NORMAL_HZ), .DOC_PREAMBLE_HZ(DOC_PREAMBLE_HZ),
     .FE_OFFSET_V(FE_OFFSET_V), .DOC_OFFSET_V(DOC_OFFSET_V),
     .CA(CA), .CB(CB), .C1(C1), .C2(C2), .C4(C4), .C5(C5), .C6(C6),
     .CP1(CP1), .CP2(CP2), .OTA1_GAIN(OTA1_GAIN), .OTA2_GAIN(OTA2_GAIN),
     .SC_OFFSET_V(SC_OFFSET_V), .TH_OFFSET_V(TH_OFFSET_V)
   ) dut (
-    .inp(inp), .inn(inn), .clk(clk), .rst(rst), .preamble(preamble), .doc_en(doc_en),
+    .inp(inp), .inn(inn), .clk(clk), .rst(rst), .preamble(preamble), .doc_en(doc_en), .gain(gain),
     .outp(outp), .outn(outn)
   );
 
   string stimulus, folder, path;
-  integer record;
+  integer record, gain_code;
   integer row_steps;
   real tone_start, record_start, stop_time, settle, report_every;
   real drive, row_time;
@@ -100,6 +117,13 @@ module hybrid_filter_model_tb #(
   initial begin
     if (!$value$plusargs("stimulus=%s", stimulus)) stimulus = "multitone";
     if (!$value$plusargs("out=%s", folder)) folder = ".";
+
+    // Select the gain code, 0 (12 dB) unless the run names another
+    if (!$value$plusargs("gain_code=%d", gain_code)) gain_code = 0;
+    if (gain_code < 0 || gain_code > 3)
+      $fatal(1, "model_tb: gain code %0d, expected 0 to 3", gain_code);
+    gain = gain_code[1:0];
+    $display("model_tb: gain code %0d", gain_code);
 
     if (stimulus == "multitone") begin
       path = {folder, "/multitone.dat"};

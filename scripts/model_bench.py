@@ -9,8 +9,11 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 import model_fit
 from model_fit import ModelError
+from model_params import CODES, NOMINAL_GAIN, code_name
 from records import RecordError, read_columns
 
 CLOCK_HZ = 80e6
@@ -30,6 +33,11 @@ OFFSET_START = 0.4e-6
 # leaves it 0.3% to 0.5% off.
 CHANNEL_START = 0.45e-6
 CHANNEL_LENGTH = 2e-6
+CHANNEL_TONE = 0.02
+
+# One transistor channel at -6 dB checks the model's gain codes, at tt only
+CHECKED_CODE = 3
+CHECKED_CORNERS = ("tt",)
 
 # Limits of the OTA operating point before its gain is read
 OTA_OFFSET_LIMIT = 0.01
@@ -146,6 +154,37 @@ def read_netlist(path):
         raise ModelError(f"cannot read the netlist {path}: {error.strerror}") from None
 
 
+def fit_code(frequency, response, code):
+    """Gain, pole, f0 and Q of the front end at one gain code, within the fit-error limits."""
+    try:
+        gain, pole_hz, f0_hz, q = model_fit.fit_front_end(frequency, response, FIT_BAND)
+    except ModelError as error:
+        raise ModelError(f"the front end at gain code {code}: {error}") from None
+    error_db, error_deg = model_fit.fit_error(
+        frequency, response,
+        lambda f: gain * model_fit.pole_response(f, pole_hz) * model_fit.lowpass2_response(f, f0_hz, q), FIT_BAND)
+    log(f"front end fit at gain code {code} over {FIT_BAND[0] / 1e6:g} to {FIT_BAND[1] / 1e6:g} MHz: gain {gain:.4f}, "
+        f"pole {pole_hz / 1e6:.3f} MHz, Tow-Thomas {f0_hz / 1e6:.3f} MHz Q {q:.4f}, "
+        f"largest error {error_db:.3f} dB {error_deg:.2f} deg")
+    if error_db > FIT_LIMIT_DB or error_deg > FIT_LIMIT_DEG:
+        raise ModelError(f"the front end at gain code {code} is no pole and biquad: "
+                         f"the fit misses by {error_db:.2f} dB, {error_deg:.1f} deg")
+    return {"fe_gain": gain, "pole_hz": pole_hz, "tt_f0_hz": f0_hz, "tt_q": q}
+
+
+def code_summary(per_code):
+    """Worst of every code: the lowest and highest cutoff, the lowest rejection, the largest delay variation."""
+    if sorted(per_code) != list(CODES):
+        raise ModelError(f"figures for gain codes {sorted(per_code)}, not {list(CODES)}")
+    cutoffs = [per_code[code]["cutoff_mhz"] for code in CODES]
+    return {
+        "code_cutoff_low_mhz": min(cutoffs),
+        "code_cutoff_high_mhz": max(cutoffs),
+        "code_rejection_db": min(per_code[code]["rejection_11mhz_db"] for code in CODES),
+        "code_gd_variation_ns": max(per_code[code]["gd_variation_ns"] for code in CODES),
+    }
+
+
 def front_end(bench, sc_load):
     figures, _ = bench.ngspice("front_end", bench.render("front_end.sp", SC_LOAD=f"{sc_load:.6g}"))
     fe_offset, doc_offset, points = require(figures, ("fe_offset_v", "doc_offset_v", "front_end_points"), "front_end")
@@ -153,14 +192,21 @@ def front_end(bench, sc_load):
     if len(frequency) != points:
         raise ModelError(f"front_end.dat holds {len(frequency)} points, the analysis {points:g}")
 
-    # Fit the whole front end, and the pole node alone as a check
-    gain, pole_hz, f0_hz, q = model_fit.fit_front_end(frequency, off, FIT_BAND)
-    error_db, error_deg = model_fit.fit_error(
-        frequency, off, lambda f: gain * model_fit.pole_response(f, pole_hz) * model_fit.lowpass2_response(f, f0_hz, q), FIT_BAND)
-    log(f"front end fit over {FIT_BAND[0] / 1e6:g} to {FIT_BAND[1] / 1e6:g} MHz: gain {gain:.4f}, pole {pole_hz / 1e6:.3f} MHz, "
-        f"Tow-Thomas {f0_hz / 1e6:.3f} MHz Q {q:.4f}, largest error {error_db:.3f} dB {error_deg:.2f} deg")
-    if error_db > FIT_LIMIT_DB or error_deg > FIT_LIMIT_DEG:
-        raise ModelError(f"the front end is no pole and biquad: the fit misses by {error_db:.2f} dB, {error_deg:.1f} deg")
+    # Run codes 1 to 3 in a deck of their own. With all seven front ends in one
+    # deck the .ac took 3.5 times the CPU time, and code 0's canceller corners
+    # moved in the fourth digit.
+    figures, _ = bench.ngspice("front_end_codes", bench.render("front_end_codes.sp", SC_LOAD=f"{sc_load:.6g}"))
+    (code_points,) = require(figures, ("front_end_codes_points",), "front_end_codes")
+    code_frequency, code_responses = model_fit.read_ac(bench.path("front_end_codes.dat"), 3)
+    if len(code_frequency) != code_points:
+        raise ModelError(f"front_end_codes.dat holds {len(code_frequency)} points, the analysis {code_points:g}")
+    if len(code_frequency) != len(frequency) or np.any(code_frequency != frequency):
+        raise ModelError("front_end.dat and front_end_codes.dat hold different frequencies")
+    coded = dict(zip(CODES, [off] + code_responses))
+
+    # Fit the whole front end at each code, and the pole node alone as a check
+    fitted = {code: fit_code(frequency, coded[code], code) for code in CODES}
+    f0_hz, q = fitted[0]["tt_f0_hz"], fitted[0]["tt_q"]
     node_gain, node_pole = model_fit.fit_pole(frequency, pole, FIT_BAND)
     near = abs(frequency - 0.1e6).argmin()
     log(f"pole node alone: divider {node_gain:.4f}, pole {node_pole / 1e6:.3f} MHz; "
@@ -174,8 +220,8 @@ def front_end(bench, sc_load):
         rates[mode] = sign * model_fit.integrator_rate(corner, f0_hz, q)
         log(f"canceller {mode}: -3 dB at {corner:.6g} Hz, |L| = 1 at {crossing:.6g} Hz, "
             f"{'negative feedback' if sign > 0 else 'REVERSED loop'}")
-    return {
-        "fe_gain": gain, "pole_hz": pole_hz, "tt_f0_hz": f0_hz, "tt_q": q,
+    parameters = {code_name(name, code): value for code in CODES for name, value in fitted[code].items()}
+    return parameters | {
         "doc_normal_hz": rates["normal"], "doc_preamble_hz": rates["preamble"],
         "fe_offset_v": fe_offset, "doc_offset_v": doc_offset,
     }
@@ -216,6 +262,19 @@ def offsets(bench):
     if data.shape[1] != 6:
         raise ModelError(f"sc_offset.dat needs 6 columns, not {data.shape[1]}")
     return model_fit.sampled_offsets(data[:, 0], data[:, 1], data[:, 3], data[:, 5], OFFSET_START)
+
+
+def model_at_code(bench, params_path, code):
+    """Cutoff, 11 MHz rejection and group-delay variation of the model at one gain code."""
+    folder = bench.path(os.path.join("model", f"code{code}"))
+    os.makedirs(folder, exist_ok=True)
+    bench.python(f"model_run_code{code}", ["model_run.py", params_path, folder, "--code", str(code)])
+    figures, _ = bench.python(f"model_measure_code{code}", ["model_measure.py", os.path.join(folder, "group_delay.dat")])
+    (gd_variation,) = require(figures, ("gd_variation_ns",), f"model_measure.py at code {code}")
+    figures, _ = bench.python(f"model_channel_measure_code{code}", ["channel_measure.py", os.path.join(folder, "multitone.dat")])
+    cutoff, rejection = require(figures, ("cutoff_mhz", "rejection_11mhz_db"), f"channel_measure.py on the model at code {code}")
+    log(f"model at gain code {code}: cutoff {cutoff:.4f} MHz, rejection {rejection:.2f} dB, delay variation {gd_variation:.2f} ns")
+    return {"cutoff_mhz": cutoff, "rejection_11mhz_db": rejection, "gd_variation_ns": gd_variation}
 
 
 def record_length_us(path):
@@ -293,7 +352,8 @@ def main():
 
         # Run the transistor channel
         stop = CHANNEL_START + CHANNEL_LENGTH
-        bench.ngspice("channel", bench.render("channel.sp", STOP=f"{stop:g}"))
+        bench.ngspice("channel", bench.render("channel.sp", STOP=f"{stop:g}", GAIN_CODE=0, TONE=f"{CHANNEL_TONE:g}",
+                                                 RECORD="channel.dat"))
         figures, _ = bench.python("channel_measure", [
             "channel_measure.py", bench.path("channel.dat"), "--start", f"{CHANNEL_START:g}", "--length", f"{CHANNEL_LENGTH:g}"])
         (channel_cutoff,) = require(figures, ("cutoff_mhz",), "channel_measure.py on the transistor channel")
@@ -309,7 +369,7 @@ def main():
         (gd_variation,) = require(figures, ("gd_variation_ns",), "model_measure.py")
         multitone = os.path.join(model_dir, "multitone.dat")
         figures, _ = bench.python("model_channel_measure", ["channel_measure.py", multitone])
-        (model_cutoff,) = require(figures, ("cutoff_mhz",), "channel_measure.py on the model")
+        model_cutoff, model_rejection = require(figures, ("cutoff_mhz", "rejection_11mhz_db"), "channel_measure.py on the model")
         model_us = record_length_us(multitone)
         if multitone_cpu <= 0 or model_us <= 0:
             raise ModelError(f"the model's multitone run reports {multitone_cpu:g} CPU-s for {model_us:g} us")
@@ -321,7 +381,40 @@ def main():
         print(f"gd_variation_ns = {gd_variation:.6g}")
         print(f"model_cutoff_mhz = {model_cutoff:.6g}")
         print(f"cutoff_error_pct = {error_pct:.6g}")
-        print(f"model_speed_ratio = {transistor_rate / model_rate:.6g}")
+        print(f"model_speed_ratio = {transistor_rate / model_rate:.6g}", flush=True)
+
+        # Run the model at the other gain codes
+        per_code = {0: {"cutoff_mhz": model_cutoff, "rejection_11mhz_db": model_rejection, "gd_variation_ns": gd_variation}}
+        for code in CODES[1:]:
+            per_code[code] = model_at_code(bench, params_path, code)
+        for code in CODES:
+            for name in ("cutoff_mhz", "rejection_11mhz_db", "gd_variation_ns"):
+                print(f"{name}_code{code} = {per_code[code][name]:.6g}")
+        for name, value in code_summary(per_code).items():
+            print(f"{name} = {value:.6g}", flush=True)
+
+        # Check the model at -6 dB against one transistor channel
+        if corner in CHECKED_CORNERS:
+            tone = CHANNEL_TONE * NOMINAL_GAIN[0] / NOMINAL_GAIN[CHECKED_CODE]
+            name = f"channel_code{CHECKED_CODE}"
+            log(f"{name}: transistor channel at gain code {CHECKED_CODE} with tones of {tone:g} V")
+            bench.ngspice(name, bench.render("channel.sp", STOP=f"{stop:g}", GAIN_CODE=CHECKED_CODE, TONE=f"{tone:g}",
+                                              RECORD=f"{name}.dat"))
+            figures, _ = bench.python(f"{name}_measure", [
+                "channel_measure.py", bench.path(f"{name}.dat"), "--start", f"{CHANNEL_START:g}", "--length", f"{CHANNEL_LENGTH:g}"])
+            checked_gain, checked_cutoff, checked_rejection = require(
+                figures, ("gain_db", "cutoff_mhz", "rejection_11mhz_db"),
+                f"channel_measure.py on the transistor channel at code {CHECKED_CODE}")
+            model_checked = per_code[CHECKED_CODE]["cutoff_mhz"]
+            error_pct = 100 * abs(model_checked - checked_cutoff) / checked_cutoff
+            print(f"channel_gain_db_code{CHECKED_CODE} = {checked_gain:.6g}")
+            print(f"channel_cutoff_mhz_code{CHECKED_CODE} = {checked_cutoff:.6g}")
+            print(f"channel_rejection_11mhz_db_code{CHECKED_CODE} = {checked_rejection:.6g}")
+            print(f"cutoff_error_code{CHECKED_CODE}_pct = {error_pct:.6g}")
+            print(f"channel_code{CHECKED_CODE}_cpu_s = {bench.cpu[name]:.6g}")
+        else:
+            log(f"corner {corner}: no transistor channel at gain code {CHECKED_CODE}, which runs at "
+                f"{', '.join(CHECKED_CORNERS)} only")
     except ModelError as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1

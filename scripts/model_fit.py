@@ -5,19 +5,13 @@ import re
 
 import numpy as np
 
+from model_params import NAMES as PARAMETER_NAMES
 from records import RecordError, crossings, read_columns
 
 
 class ModelError(Exception):
     pass
 
-
-# Parameter file of the model, in the order written
-PARAMETER_NAMES = (
-    "clock_hz", "fe_gain", "pole_hz", "tt_f0_hz", "tt_q", "doc_normal_hz", "doc_preamble_hz",
-    "fe_offset_v", "doc_offset_v", "ca", "cb", "c1", "c2", "c4", "c5", "c6", "cp1", "cp2",
-    "ota1_gain", "ota2_gain", "sc_offset_v", "th_offset_v",
-)
 
 # Plates of each SC biquad capacitor, per side, as named in design/sc_biquad.sp
 CAPACITORS = {

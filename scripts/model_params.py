@@ -7,13 +7,26 @@ import sys
 
 import numpy as np
 
+# Front-end parameters of each gain code; code 0 keeps the bare names
+CODES = (0, 1, 2, 3)
+CODE_NAMES = ("fe_gain", "pole_hz", "tt_f0_hz", "tt_q")
+NOMINAL_GAIN = {0: 4.0, 1: 2.0, 2: 1.0, 3: 0.5}
+
+
+def code_name(name, code):
+    return name if code == 0 else f"{name}_{code}"
+
+
 NAMES = (
-    "clock_hz", "fe_gain", "pole_hz", "tt_f0_hz", "tt_q", "doc_normal_hz", "doc_preamble_hz",
+    "clock_hz", "fe_gain", "pole_hz", "tt_f0_hz", "tt_q",
+    *(code_name(name, code) for code in CODES[1:] for name in CODE_NAMES),
+    "doc_normal_hz", "doc_preamble_hz",
     "fe_offset_v", "doc_offset_v", "ca", "cb", "c1", "c2", "c4", "c5", "c6", "cp1", "cp2",
     "ota1_gain", "ota2_gain", "sc_offset_v", "th_offset_v",
 )
 POSITIVE = (
-    "clock_hz", "fe_gain", "pole_hz", "tt_f0_hz", "tt_q", "doc_normal_hz", "doc_preamble_hz",
+    "clock_hz", *(code_name(name, code) for code in CODES for name in CODE_NAMES),
+    "doc_normal_hz", "doc_preamble_hz",
     "ca", "cb", "c1", "c2", "c4", "c5", "c6", "ota1_gain", "ota2_gain",
 )
 NON_NEGATIVE = ("cp1", "cp2")
@@ -64,6 +77,13 @@ def read_parameters(path):
         if values[name] < 0:
             raise ParameterError(f"{path}: '{name}' must not be negative, not {values[name]:g}")
     return values
+
+
+def select_code(values, code):
+    """The parameters with the front end of one gain code under the bare names."""
+    if code not in CODES:
+        raise ParameterError(f"gain code {code!r} is not one of {', '.join(map(str, CODES))}")
+    return values | {name: values[code_name(name, code)] for name in CODE_NAMES}
 
 
 def overrides(values):
@@ -182,14 +202,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", help="parameter file, one 'name = value' a line")
     parser.add_argument("--overrides", action="store_true", help="print the iverilog -P flags, one a line")
+    parser.add_argument("--code", type=int, default=0, help="gain code whose section equations are evaluated")
     args = parser.parse_args()
-    print(f"model_params: reading {args.parameters}", file=sys.stderr)
+    print(f"model_params: reading {args.parameters}, gain code {args.code}", file=sys.stderr)
     try:
         values = read_parameters(args.parameters)
         if args.overrides:
             print("\n".join(overrides(values)))
             return 0
-        found = figures(values)
+        found = figures(select_code(values, args.code))
     except ParameterError as error:
         print(f"model_params: error: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 
-from model_params import ParameterError, figures, overrides, read_parameters
+from model_params import CODES, ParameterError, figures, overrides, read_parameters, select_code
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 MODEL = os.path.join(HERE, "..", "model")
@@ -49,14 +49,17 @@ def compile_model(values, folder):
     return program
 
 
-def simulate(program, folder, stimulus):
-    """One record from the compiled model, and the CPU time it took."""
+def simulate(program, folder, stimulus, code):
+    """One record from the compiled model at one gain code, and the CPU time it took."""
     record = os.path.join(folder, f"{stimulus}.dat")
     if os.path.exists(record):
         os.remove(record)
     before = child_cpu()
-    log = run(["vvp", "-n", program, f"+stimulus={stimulus}", f"+out={folder}"], f"the {stimulus} run")
+    log = run(["vvp", "-n", program, f"+stimulus={stimulus}", f"+out={folder}", f"+gain_code={code}"],
+              f"the {stimulus} run")
     seconds = child_cpu() - before
+    if f"model_tb: gain code {code}\n" not in log:
+        raise RunError(f"the {stimulus} run did not report gain code {code}")
     if "model_tb: done" not in log:
         raise RunError(f"the {stimulus} run ended before its last row")
     if not os.path.isfile(record) or os.path.getsize(record) == 0:
@@ -68,15 +71,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", help="parameter file, one 'name = value' a line")
     parser.add_argument("folder", help="output folder for model.vvp, multitone.dat and group_delay.dat")
+    parser.add_argument("--code", type=int, choices=CODES, default=0, help="gain code of the run (0 is 12 dB)")
     args = parser.parse_args()
-    print(f"model_run: reading {args.parameters}", file=sys.stderr)
+    print(f"model_run: reading {args.parameters}, gain code {args.code}", file=sys.stderr)
     try:
         values = read_parameters(args.parameters)
-        for name, value in figures(values).items():
+        for name, value in figures(select_code(values, args.code)).items():
             print(f"model_run: section equations give {name} = {value:.6g}", file=sys.stderr)
         os.makedirs(args.folder, exist_ok=True)
         program = compile_model(values, args.folder)
-        times = {stimulus: simulate(program, args.folder, stimulus) for stimulus in STIMULI}
+        times = {stimulus: simulate(program, args.folder, stimulus, args.code) for stimulus in STIMULI}
     except (ParameterError, RunError, OSError) as error:
         print(f"model_run: error: {error}", file=sys.stderr)
         return 1
