@@ -156,7 +156,8 @@ crossings: rtl extract
 
 # Datasheet curves from the last signoff run (make test) and the recorded response run
 datasheet: $(BUILD)/gds/sc_biquad.gds
-	python3 scripts/datasheet_plots.py --signoff $(BUILD)/signoff/hybrid_filter/spec --response $(BUILD)/runs/response/spec/response
+	python3 scripts/datasheet_plots.py --signoff $(BUILD)/signoff/hybrid_filter/spec --response $(BUILD)/runs/response/spec/response \
+		--gain-codes $(BUILD)/signoff/hybrid_filter/spec/model/tt --gain-codes-run "bench model at tt, last signoff run"
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/gds/sc_biquad.gds doc/sc_biquad_layout.png
 
 clean:

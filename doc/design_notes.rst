@@ -865,6 +865,142 @@ A looser tolerance turned time back under d_cosim
    that CI run (8,871 against 9,229 CPU-s), so once the yield deck lost its
    XSPICE devices every bench went back to ngspice's default tolerances.
 
+Gain codes in the model
+-----------------------
+
+The model holds a front end of its own for each gain code, and a change of
+gain[1:0] switches the model to that code's equations at its next step, with
+the states kept. The model bench fits each code's front end as a pole times a
+biquad from an .ac in normal mode with the canceller off, over 0.3 to
+11 MHz and within the fit limits of code 0 (0.5 dB, 5 deg). The canceller's
+rates and the offsets are fitted at code 0 only, because R3 is not switched
+and op-amp A always sees eight segments. The figures below come from the
+model bench on commit dfb1891 (scratch runs of 24 December 2026, run folders
+``build/m_model``, ``build/m_model_ss_cold`` and ``build/m_model_ff_hot``),
+with the front end on the schematic and the SC biquad core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain
+     - Pole (MHz)
+     - f0 (MHz)
+     - Q
+     - Model cutoff (MHz)
+     - Model rejection (dB)
+     - Delay variation (ns)
+   * - tt
+     - 0
+     - 4.0053
+     - 9.139
+     - 13.935
+     - 0.9258
+     - 4.4354
+     - 58.89
+     - 30.90
+   * - tt
+     - 1
+     - 2.0026
+     - 9.505
+     - 13.637
+     - 0.8962
+     - 4.4473
+     - 59.00
+     - 31.19
+   * - tt
+     - 2
+     - 1.0013
+     - 9.604
+     - 13.559
+     - 0.8892
+     - 4.4503
+     - 59.03
+     - 31.26
+   * - tt
+     - 3
+     - 0.5007
+     - 9.630
+     - 13.539
+     - 0.8874
+     - 4.4510
+     - 59.04
+     - 31.28
+   * - ss_cold
+     - 0
+     - 4.0105
+     - 7.359
+     - 11.533
+     - 0.8921
+     - 4.3193
+     - 62.13
+     - 30.34
+   * - ss_cold
+     - 3
+     - 0.5013
+     - 7.725
+     - 11.237
+     - 0.8577
+     - 4.3334
+     - 62.39
+     - 30.91
+   * - ff_hot
+     - 0
+     - 3.9824
+     - 11.443
+     - 16.918
+     - 0.9928
+     - 4.5217
+     - 56.66
+     - 31.17
+   * - ff_hot
+     - 3
+     - 0.4978
+     - 12.107
+     - 16.379
+     - 0.9466
+     - 4.5343
+     - 56.67
+     - 31.42
+
+Codes 1 and 2 lie between codes 0 and 3 at ss_cold and ff_hot as they do at
+tt. The gain of code 0 over that of code 3 is 8 within 0.01% at every
+corner, but from code 0 to code 3 the fitted pole rises by 5.0 to 5.8%, f0
+falls by 2.6 to 3.2% and Q by 3.9 to 4.7%, although the plan asks that the
+step move neither. The channel's cutoff moves by only 0.35% at tt, because
+the SC biquad sets it. The cause has not been traced in the circuit.
+
+At tt the bench also runs the transistor channel at code 3, with the tones
+raised from 0.02 to 0.16 V. The 18 dB between codes 0 and 3 is a factor of
+8, so the output is then at the level of code 0. That run gives -6.02 dB at
+1 MHz, a cutoff of 4.4751 MHz and 44.88 dB of rejection at 11 MHz, and the
+model's cutoff at code 3 is 0.54% from it (row model_cutoff_code3). It took
+193.1 CPU-s (192.0 s of ngspice analysis), beside 198.2 CPU-s for the code 0
+channel in the same run.
+
+Note that the model's zero pair is deeper than the circuit's. The model gives
+58.9, 62.1 and 56.7 dB of rejection at 11 MHz at tt, ss_cold and ff_hot,
+where the transistor channel of the same runs gives 44.6, 49.5 and 43.6 dB.
+Row gain_code_rejection is therefore judged on an optimistic figure, and the
+transistor run at code 3 is the one check of the rejection at another code.
+
+The code 3 channel overwrote the code 0 record
+   The channel deck wrote a fixed file name, so the first run at code 3
+   replaced ``channel.dat`` after code 0 had been measured, and the bench
+   then found no ``channel_code3.dat`` and stopped (scratch run at tt). The
+   record's name is now a token of the deck.
+
+Seven front ends in one .ac deck
+   The first cut added codes 1 to 3 as three more front ends in the deck
+   front_end. Its CPU time rose from 14.3 to 49.5 s at tt, and the normal
+   canceller corner moved from 11484.6 to 11483.4 Hz, so code 0's figures
+   were no longer those of the previous commit (scratch runs at tt on
+   ca63795 and on the first cut). Codes 1 to 3 now run in a deck of their
+   own (front_end_codes, 5.4 CPU-s), and code 0's figures at tt equal those
+   on ca63795 in every printed digit (channel cutoff 4.4597 MHz, model
+   cutoff 4.4354 MHz, cutoff error 0.54577%, delay variation 30.896 ns).
+
 CI time
 -------
 

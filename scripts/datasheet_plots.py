@@ -14,8 +14,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from model_bench import CHANNEL_LENGTH, CHANNEL_START
+from model_params import CODES, ParameterError, channel_response as model_response, read_parameters, select_code
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+CODE_COLOURS = {0: "tab:blue", 1: "tab:orange", 2: "tab:green", 3: "tab:red"}
+CODE_LABELS = {0: "12 dB", 1: "6 dB", 2: "0 dB", 3: "-6 dB"}
+TRANSISTOR_WINDOW = ("--start", f"{CHANNEL_START:g}", "--length", f"{CHANNEL_LENGTH:g}")
 TONE = re.compile(r"tone\s+([\d.]+) MHz gain\s+(-?[\d.]+) dB")
 DELAY = re.compile(r"^model_measure:\s+([\d.]+) MHz group delay\s+(-?[\d.]+) ns$", re.MULTILINE)
 
@@ -99,6 +105,48 @@ def doc_response(folder, path):
     save(fig, path)
 
 
+def measured_tones(record, window=()):
+    """Tone gains of one multitone record, as channel_measure.py reports them."""
+    result = subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "channel_measure.py"), record,
+                             *window], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise PlotError(f"channel_measure failed on {record}: {result.stderr.strip()[-300:]}")
+    tones = np.array([(float(match[1]), float(match[2])) for match in TONE.finditer(result.stderr)])
+    if len(tones) < 3:
+        raise PlotError(f"channel_measure gave {len(tones)} tones for {record}")
+    return tones
+
+
+def gain_codes(folder, label, path):
+    """The model's channel response at each gain code from one run of the bench model."""
+    try:
+        values = read_parameters(os.path.join(folder, "model_params.txt"))
+    except ParameterError as error:
+        raise PlotError(str(error)) from None
+    frequency = np.logspace(5, np.log10(20e6), 400)
+    fig, axes = figure()
+    for code in CODES:
+        gain_db = 20 * np.log10(np.abs(model_response(select_code(values, code), frequency)))
+        axes.semilogx(frequency / 1e6, gain_db, "-", color=CODE_COLOURS[code], label=f"code {code}, {CODE_LABELS[code]}")
+        record = os.path.join(folder, "model", "multitone.dat" if code == 0 else f"code{code}/multitone.dat")
+        tones = measured_tones(record)
+        axes.semilogx(tones[:, 0], tones[:, 1], "o", markersize=3, color=CODE_COLOURS[code])
+
+        # Mark the bench's transistor channels, code 0 at every corner and code 3 at tt
+        transistors = os.path.join(folder, "channel.dat" if code == 0 else f"channel_code{code}.dat")
+        if os.path.isfile(transistors):
+            tones = measured_tones(transistors, TRANSISTOR_WINDOW)
+            axes.semilogx(tones[:, 0], tones[:, 1], "x", markersize=6, color=CODE_COLOURS[code],
+                          label=f"code {code}, transistors")
+    axes.axvspan(3.96, 5.04, color="grey", alpha=0.15, label="cutoff window")
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Gain (dB)")
+    axes.set_ylim(-80, 18)
+    axes.set_title(f"Channel at each gain code, model (lines: section equations, dots: Icarus), {label}", fontsize=7)
+    axes.legend(fontsize=6, loc="lower left", ncol=2)
+    save(fig, path)
+
+
 def offset_histogram(folder, path):
     values = []
     for log in sorted(glob.glob(os.path.join(folder, "tt_vdd_1.62_sample_*", "run.log"))):
@@ -125,13 +173,22 @@ def main():
     parser.add_argument("--signoff", default="build/signoff/hybrid_filter/spec", help="spec folder of a signoff run")
     parser.add_argument("--response", default="build/runs/response/spec/response", help="folder of the response runs")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--gain-codes", metavar="FOLDER", help="run folder of the bench model at one corner")
+    parser.add_argument("--gain-codes-run", default="bench model", help="the run that made --gain-codes, for the title")
+    parser.add_argument("--only-gain-codes", action="store_true", help="draw the gain-code plot alone")
     args = parser.parse_args()
     try:
+        if args.gain_codes:
+            gain_codes(args.gain_codes, args.gain_codes_run, os.path.join(args.out, "gain_codes.png"))
+        elif args.only_gain_codes:
+            raise PlotError("--only-gain-codes needs --gain-codes")
+        if args.only_gain_codes:
+            return 0
         channel_response(args.response, os.path.join(args.out, "channel_response.png"))
         group_delay(os.path.join(args.signoff, "model"), os.path.join(args.out, "group_delay.png"))
         doc_response(os.path.join(args.signoff, "doc"), os.path.join(args.out, "doc_response.png"))
         offset_histogram(os.path.join(args.signoff, "offset"), os.path.join(args.out, "offset_histogram.png"))
-    except (PlotError, OSError, ValueError, IndexError) as error:
+    except (PlotError, ParameterError, OSError, ValueError, IndexError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -291,11 +291,13 @@ first; the merged netlist is the one simulated.
 `model/hybrid_filter_model.sv` is a real-number SystemVerilog model of the
 channel for chip simulations, one module a section. Its signal ports are real
 (inp, inn, outp, outn as node voltages) beside the logic inputs clk, rst,
-preamble and doc_en, and its parameters are real module parameters.
+preamble, doc_en and gain[1:0], and its parameters are real module
+parameters. The front end has its own gain, pole, f0 and Q at each gain
+code, and a change of gain takes effect at the next step of the model.
 
 | Section | Model |
 |---|---|
-| Passive pole and Tow-Thomas biquad | one three-state continuous-time system, trapezoidal rule at 16 steps a clock period |
+| Passive pole and Tow-Thomas biquad | one three-state continuous-time system a gain code, trapezoidal rule at 16 steps a clock period |
 | DOC | an integrator whose rate follows preamble, subtracted at the biquad's input, shaped by the biquad normalised to unity DC gain |
 | SC biquad | the charge equations of each virtual ground at the end of each phase, with the OTAs' finite DC gain and the virtual grounds' parasitic capacitance |
 | Track-and-hold | a sample of the SC biquad's output at the fall of p1, held for the period |
@@ -303,13 +305,18 @@ preamble and doc_en, and its parameters are real module parameters.
 The bench model (`scripts/model_bench.py`, a command bench) parameterises the
 model at the corner it is given from block runs through the same netlists as
 the other benches: an .ac of the front end fitted as a pole times a biquad
-(0.3 to 11 MHz), the DOC's -3 dB corner in each mode, the SC biquad's
+(0.3 to 11 MHz) at each gain code, the DOC's -3 dB corner in each mode, the SC biquad's
 capacitors read from the extracted core with the MIM unit measured at that
 corner, each OTA's DC gain from the extracted OTA, and each block's offset.
 It writes `model_params.txt` into its run folder, runs the model in Icarus
 with the channel bench's multitone and with 38 tone pairs from 0.3 to 4 MHz,
 and prints gd_variation_ns and model_cutoff_mhz. It then runs the transistor
-channel at the same corner and prints cutoff_error_pct. That run is 2.45 us
+channel at the same corner and prints cutoff_error_pct. The model is run
+again at gain codes 1 to 3, and the lowest and highest cutoff, the lowest
+rejection at 11 MHz and the largest group-delay variation over the four codes
+are printed. At tt the bench also runs the transistor channel at code 3
+(-6 dB) with its tones scaled up eight times, so that the output level stays
+the same, and prints cutoff_error_code3_pct. That run is 2.45 us
 long, with the analysis window from 0.45 us, because the fault doc_select
 reruns the whole bench at every corner; at tt its cutoff is 4.45627 MHz
 against the channel bench's 4.45607 MHz (CI run of d266136).
@@ -321,7 +328,7 @@ the model, was 2,081 to 2,992 over the corners.
 
 You can run the model alone from a parameter file:
 
-    python3 scripts/model_run.py tests/cases/model_params_nominal.txt build/model
+    python3 scripts/model_run.py tests/cases/model_params_nominal.txt build/model --code 0
     python3 scripts/channel_measure.py build/model/multitone.dat
     python3 scripts/model_measure.py build/model/group_delay.dat
 

@@ -176,6 +176,17 @@ The group delay in normal mode from 0.3 to 4 MHz on the model, parameterised
 at each corner by the model bench of the CI run above. It includes the
 quarter period at which the held output is read.
 
+![Channel response at each gain code](gain_codes.png)
+
+The channel response at gain codes 0 to 3 (12, 6, 0 and -6 dB) on the model,
+parameterised at tt by bench model on commit dfb1891 (run folder
+`build/m_model`, scratch run of 24 December 2026). The lines are the model's
+section equations and the dots are its Icarus multitone run at each code.
+The crosses are the transistor channel of the same run at codes 0 and 3,
+with the core extracted. The model's cutoff is 4.435 to 4.451 MHz over the
+codes. Its zero pair is deeper than the transistors', which reach 45 dB of
+rejection at 11 MHz where the model gives 59 dB.
+
 ![DOC response in both modes](doc_response.png)
 
 The DOC's high-pass, the front end's response with the loop closed over its
