@@ -982,8 +982,11 @@ channel in the same run.
 Note that the model's zero pair is deeper than the circuit's. The model gives
 58.9, 62.1 and 56.7 dB of rejection at 11 MHz at tt, ss_cold and ff_hot,
 where the transistor channel of the same runs gives 44.6, 49.5 and 43.6 dB.
-Row gain_code_rejection is therefore judged on an optimistic figure, and the
-transistor run at code 3 is the one check of the rejection at another code.
+Row gain_code_rejection therefore takes the transistor channel's rejection
+at code 0 from the same run and moves it by the model's change from code 0
+to each code (at most 0.5 dB, upward), rather than the model's own figure.
+The transistor run at code 3 is the one direct check of the rejection at
+another code.
 
 The code 3 channel overwrote the code 0 record
    The channel deck wrote a fixed file name, so the first run at code 3

@@ -172,15 +172,21 @@ def fit_code(frequency, response, code):
     return {"fe_gain": gain, "pole_hz": pole_hz, "tt_f0_hz": f0_hz, "tt_q": q}
 
 
-def code_summary(per_code):
-    """Worst of every code: the lowest and highest cutoff, the lowest rejection, the largest delay variation."""
+def code_summary(per_code, transistor_rejection):
+    """Worst of every code: the lowest and highest cutoff, the lowest rejection, the largest delay variation.
+
+    The model's notch is deeper than the transistors', so the rejection of each
+    code is the transistor channel's at code 0 moved by the model's change
+    from code 0 to that code.
+    """
     if sorted(per_code) != list(CODES):
         raise ModelError(f"figures for gain codes {sorted(per_code)}, not {list(CODES)}")
     cutoffs = [per_code[code]["cutoff_mhz"] for code in CODES]
+    reference = per_code[CODES[0]]["rejection_11mhz_db"]
     return {
         "code_cutoff_low_mhz": min(cutoffs),
         "code_cutoff_high_mhz": max(cutoffs),
-        "code_rejection_db": min(per_code[code]["rejection_11mhz_db"] for code in CODES),
+        "code_rejection_db": transistor_rejection + min(per_code[code]["rejection_11mhz_db"] - reference for code in CODES),
         "code_gd_variation_ns": max(per_code[code]["gd_variation_ns"] for code in CODES),
     }
 
@@ -356,7 +362,8 @@ def main():
                                                  RECORD="channel.dat"))
         figures, _ = bench.python("channel_measure", [
             "channel_measure.py", bench.path("channel.dat"), "--start", f"{CHANNEL_START:g}", "--length", f"{CHANNEL_LENGTH:g}"])
-        (channel_cutoff,) = require(figures, ("cutoff_mhz",), "channel_measure.py on the transistor channel")
+        channel_cutoff, channel_rejection = require(figures, ("cutoff_mhz", "rejection_11mhz_db"),
+                                                    "channel_measure.py on the transistor channel")
         transistor_rate = bench.cpu["channel"] / (stop * 1e6)
         print(f"channel_cutoff_mhz = {channel_cutoff:.6g}", flush=True)
 
@@ -390,7 +397,7 @@ def main():
         for code in CODES:
             for name in ("cutoff_mhz", "rejection_11mhz_db", "gd_variation_ns"):
                 print(f"{name}_code{code} = {per_code[code][name]:.6g}")
-        for name, value in code_summary(per_code).items():
+        for name, value in code_summary(per_code, channel_rejection).items():
             print(f"{name} = {value:.6g}", flush=True)
 
         # Check the model at -6 dB against one transistor channel

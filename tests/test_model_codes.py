@@ -170,16 +170,18 @@ class WorstOverCodes(unittest.TestCase):
             cutoffs = [4.1, 4.3, 4.6, 4.9][::order]
             rejections = [33.0, 40.0, 45.0, 50.0][::order]
             delays = [20.0, 30.0, 60.0, 140.0][::order]
-            found = model_bench.code_summary(self.per_code(cutoffs, rejections, delays))
+            found = model_bench.code_summary(self.per_code(cutoffs, rejections, delays), 45.0)
+            # the transistors' 45 dB at code 0, moved by the model's worst change from code 0
+            rejection = 45.0 if order > 0 else 45.0 - 17.0
             self.assertEqual(found, {"code_cutoff_low_mhz": 4.1, "code_cutoff_high_mhz": 4.9,
-                                     "code_rejection_db": 33.0, "code_gd_variation_ns": 140.0})
+                                     "code_rejection_db": rejection, "code_gd_variation_ns": 140.0})
 
     def test_missing_code_fails(self):
         print("test: figures for three codes must fail", file=sys.stderr)
         figures = self.per_code([4.1, 4.3, 4.6, 4.9], [33.0, 40.0, 45.0, 50.0], [20.0, 30.0, 60.0, 140.0])
         del figures[2]
         with self.assertRaisesRegex(ModelError, "gain codes"):
-            model_bench.code_summary(figures)
+            model_bench.code_summary(figures, 45.0)
 
 
 class CodeFit(unittest.TestCase):
