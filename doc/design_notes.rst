@@ -969,7 +969,22 @@ tt. The gain of code 0 over that of code 3 is 8 within 0.01% at every
 corner, but from code 0 to code 3 the fitted pole rises by 5.0 to 5.8%, f0
 falls by 2.6 to 3.2% and Q by 3.9 to 4.7%, although the plan asks that the
 step move neither. The channel's cutoff moves by only 0.35% at tt, because
-the SC biquad sets it. The cause has not been traced in the circuit.
+the SC biquad sets it.
+
+The cause is the termination of the segments. op-amp A's virtual ground is
+not at zero at high frequency: it carries 0.125 of the pole node's voltage
+at 10 MHz at tt (-18.1 dB, scratch .ac of the front end with the canceller
+off on commit 4c50182, schematic). The signal segments end there and the
+unused ones on the differential short, so the pole's load moves with the
+code, although op-amp A always sees eight segments. The front end's response
+at code 3, scaled by 8, differs from that of code 0 by 0.04 dB and 0.3 deg
+at 4 MHz and 0.20 dB and 2.0 deg at 12 MHz in the same run. The fit spreads
+this small difference over the pole, f0 and Q, which are strongly
+correlated in a fit of a third-order response, so each fitted figure moves
+by several percent while the response moves by a few hundredths of a dB in
+the band. Only a termination at the virtual ground's own voltage would
+remove it, and that would put the unused segments' current into the
+virtual ground.
 
 At tt the bench also runs the transistor channel at code 3, with the tones
 raised from 0.02 to 0.16 V. The 18 dB between codes 0 and 3 is a factor of
