@@ -1,21 +1,26 @@
 * Segmented input resistor with the gain select
 
-* geometry: 12 kohm less the switch's 31 ohm at tt, so eight segments in
-* parallel give the 1.5 kohm of the unsegmented resistor
-.param seg_r=11.969k
+* geometry: 12 kohm less the switch's 23 ohm at mid-rail at tt, so eight
+* segments in parallel give the 1.5 kohm of the unsegmented resistor
+.param seg_r=11.977k
 .param seg_len={(seg_r-278)/230.3}
 
 * One segment, steered to the virtual ground or to the differential short at
 * its virtual-ground end, where the swing is smallest
+* Each switch body sits on the node it switches to. With the body on vss the
+* source-bulk bias of 0.81 V left 107 ohm at mid-rail and 328 ohm at the
+* highest virtual-ground level at ss_cold, over 1% of the segment. The drain,
+* four inner strips, faces end because the body shorts the other side.
 .subckt input_segment in vg short sel selb vss
 XR in end vss sky130_fd_pr__res_high_po W=1.41 L={seg_len}  $ 12 kohm, 72 um2 for step matching
-XMA end sel vg vss sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ LVT, 96 ohm at mid-rail at ss_cold 1.62 V, under 1% of the segment; 31 ohm at tt
-XMB end selb short vss sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ equal to XMA, so the pole's load does not change with the code
+XMA end sel vg vg sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ LVT in a deep n-well with its body on vg, 44 ohm at mid-rail at ss_cold 1.62 V and 90 ohm 70 mV above it, under 1% of the segment
+XMB end selb short short sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ equal to XMA, so the pole's load does not change with the code
 .ends input_segment
 
-* Gate driver, sized for the 16 switch gates (about 2 pF) of a four-segment group
+* Gate driver for up to 16 switch gates (75 to 125 fF each, off and on) of a
+* four-segment group
 .subckt select_inverter in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ about 2 ns into 2 pF
+XMN out in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ edges of 1.2 to 2.4 ns into 2 pF at ss_cold, short beside the preamble that follows a gain change
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ twice XMN for equal edges
 .ends select_inverter
 
@@ -35,7 +40,22 @@ XMP2 out b mid vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 
 * Eight segments a side and seven dummies. gain[1:0] = 0, 1, 2, 3 gives 12, 6,
 * 0 and -6 dB, with 8, 4, 2 or 1 segments on the virtual ground.
-.subckt input_segments inp inn outp outn gain1 gain0 vdd vss
+.subckt input_segments inp inn outp outn gain1 gain0 vcm vdd vss
+
+* isolated p-wells of the switches: 15 XMA a virtual ground, 30 XMB on the
+* short, each about 65 um2 of well with its tap
+* The well junctions are estimated capacitors (the kit's 0.38 fF/um2 and
+* 0.37 fF/um at 0.8 V reverse bias), because the kit's pw2dn diode sourced
+* current in ngspice and took a floating well to 1.66 V.
+CWELLP outp vdd 0.32p
+CWELLN outn vdd 0.32p
+CWELLS short vdd 0.6p
+
+* hold the short at vcm while code 0 opens every switch to it
+* Without the keeper the short and its well sit wherever junction leakage
+* puts them. At the other codes it is open, so the input common mode draws
+* no current from vcm.
+XKEEP vcm sel4 short short sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ carries only leakage
 
 * decode the code into three groups
 Xnand gain1 gain0 one_off vdd vss select_nand2
