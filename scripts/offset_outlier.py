@@ -23,6 +23,9 @@ INSTANCES = {
     "clock": [("hybrid_filter", "xclock"), ("", "xclock"), ("", "xpreamble")],
     "passives": [("front_end", "xpole")],
 }
+# Subcircuits of the segmented input resistor: resistors are passives, transistors switches
+SEGMENT_CELLS = ("input_segment", "input_segments", "select_inverter", "select_nand2", "select_nor2")
+SEGMENT_BLOCKS = {"res": "passives", "nfet": "switches", "pfet": "switches"}
 OTA_PARTS = tuple(f"ota1_{part}" for part in ("pair", "sources", "sinks", "cascodes", "boosters", "bias"))
 BLOCKS = ("none", "ota1", "ota2", "cmfb", "switches", "canceller", "opamp_a", "opamp_b", "track_hold", "bias",
           "passives", "clock", "all", *OTA_PARTS)
@@ -116,6 +119,7 @@ def quiet_instances(lines, chosen):
     wanted = {place for block in chosen for place in INSTANCES.get(block, [])}
     subcircuits = set()
     inside, done, result = "", set(), []
+    segment_devices = {block: 0 for block in set(SEGMENT_BLOCKS.values())}
     for line in lines:
         words = line.split()
         first = words[0].lower()
@@ -129,10 +133,18 @@ def quiet_instances(lines, chosen):
             done.add((inside, first))
         elif inside == "towthomas_biquad" and "passives" in chosen and re.search(r"sky130_fd_pr__(res|cap)", line):
             line += " device_mm=0"
+        elif inside in SEGMENT_CELLS and (kind := re.search(r"\bsky130_fd_pr__(res|nfet|pfet)", line)):
+            block = SEGMENT_BLOCKS[kind[1]]
+            segment_devices[block] += 1
+            if block in chosen:
+                line += " device_mm=0"
         result.append(line)
     if missing := wanted - done:
         places = ", ".join(f"{name} in {cell or 'the bench'}" for cell, name in sorted(missing))
         raise OutlierError(f"no instance {places}")
+    for block, count in segment_devices.items():
+        if block in chosen and not count:
+            raise OutlierError(f"the deck holds no {block} of the segmented input resistor")
     return result, subcircuits
 
 

@@ -70,6 +70,30 @@ class Classes(unittest.TestCase):
         netlist = offset_outlier.declare(".subckt opamp_two_stage inp inn outp outn\n.ends\n", subcircuits)
         self.assertIn(".subckt opamp_two_stage inp inn outp outn mismatch_factor=1", netlist)
 
+    def test_segment_devices_fall_in_their_blocks(self):
+        print("test: segment resistors with the passives, segment switches with the switches", file=sys.stderr)
+        deck = [".subckt input_segment in vg short sel selb vss",
+                "XR in end vss sky130_fd_pr__res_high_po W=1.41 L=50",
+                "XMA end sel vg vg sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15",
+                "XMB end selb short short sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15",
+                ".ends input_segment",
+                ".subckt input_segments inp inn outp outn gain1 gain0 vcm vdd vss",
+                "XKEEP vcm sel4 short short sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15",
+                "XP0 inp outp short vdd vss vss input_segment",
+                ".ends input_segments",
+                ".subckt front_end inp inn", "XPOLE inp inn polep polen vdd vss passive_pole", ".ends front_end"]
+        for block, quiet in (("passives", ["XR"]), ("switches", ["XMA", "XMB", "XKEEP"])):
+            lines, _ = offset_outlier.quiet_instances(deck, {block})
+            self.assertEqual([line.split()[0] for line in lines if line.endswith("device_mm=0")], quiet)
+        lines, _ = offset_outlier.quiet_instances(deck, set())
+        self.assertFalse(any(line.endswith("device_mm=0") for line in lines))
+
+    def test_segments_missing_fails(self):
+        print("test: switches chosen in a deck without the segmented input resistor", file=sys.stderr)
+        deck = [".subckt towthomas_biquad a b", "XR1 a b vss sky130_fd_pr__res_high_po W=1 L=2", ".ends towthomas_biquad"]
+        with self.assertRaises(offset_outlier.OutlierError):
+            offset_outlier.quiet_instances(deck, {"switches"})
+
     def test_missing_instance_fails(self):
         print("test: a block whose instance is not in the deck", file=sys.stderr)
         with self.assertRaises(offset_outlier.OutlierError):
