@@ -14,7 +14,7 @@ rsn sn in 100
 xpole ip in pp pn vdd vss passive_pole
 
 * lossy integrator
-xrin pp pn dinn dinp gain1 gain0 vcm vdd vss input_segments
+xrin pp pn dinn dinp gain1 gain0 vdd vss input_segments
 xa ainp ainn ap an vcma ibias_a vdd vss opamp_two_stage
 xr21 ap dinn vss sky130_fd_pr__res_high_po W=1.41 L={tt_r2_len}
 xr22 an dinp vss sky130_fd_pr__res_high_po W=1.41 L={tt_r2_len}

@@ -40,7 +40,7 @@ XMP2 out b mid vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 
 * Eight segments a side and seven dummies. gain[1:0] = 0, 1, 2, 3 gives 12, 6,
 * 0 and -6 dB, with 8, 4, 2 or 1 segments on the virtual ground.
-.subckt input_segments inp inn outp outn gain1 gain0 vcm vdd vss
+.subckt input_segments inp inn outp outn gain1 gain0 vdd vss
 
 * isolated p-wells of the switches: 15 XMA a virtual ground, 30 XMB on the
 * short, each about 65 um2 of well with its tap
@@ -50,12 +50,6 @@ XMP2 out b mid vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 CWELLP outp vdd 0.32p
 CWELLN outn vdd 0.32p
 CWELLS short vdd 0.6p
-
-* hold the short at vcm while code 0 opens every switch to it
-* Without the keeper the short and its well sit wherever junction leakage
-* puts them. At the other codes it is open, so the input common mode draws
-* no current from vcm.
-XKEEP vcm sel4 short short sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ carries only leakage
 
 * decode the code into three groups
 Xnand gain1 gain0 one_off vdd vss select_nand2
@@ -79,6 +73,9 @@ XP4C inp outp short sel4 sel4b vss input_segment
 XP4D inp outp short sel4 sel4b vss input_segment
 
 * positive dummies, on the virtual ground while their group is off it
+* At code 0 every switch to the short is open. Its well then holds it near the
+* segments' level by junction leakage (0.90 V at tt). Do not tie it to vcm: a
+* keeper there passed the supply ramp into vcm, 12 mV off vdd/2 at ss_cold.
 XDP1 short outp short sel1b sel1 vss input_segment
 XDP2A short outp short sel2b sel2 vss input_segment
 XDP2B short outp short sel2b sel2 vss input_segment

@@ -20,7 +20,7 @@
 .subckt towthomas_biquad inp inn outp outn vcm ibias_a ibias_b dinp dinn gain1 gain0 vdd vss
 
 * lossy integrator
-XRIN inp inn dinn dinp gain1 gain0 vcm vdd vss input_segments  $ 1.5 kohm a side at every code, sets the pole's Thevenin resistance with Rs and Rp
+XRIN inp inn dinn dinp gain1 gain0 vdd vss input_segments  $ 1.5 kohm a side at every code, sets the pole's Thevenin resistance with Rs and Rp
 XA dinp dinn ap an vcm ibias_a vdd vss opamp_two_stage
 XR21 ap dinn vss sky130_fd_pr__res_high_po W=1.41 L={tt_r2_len}  $ damping, Q = w0 R2 C1, 33 um2
 XR22 an dinp vss sky130_fd_pr__res_high_po W=1.41 L={tt_r2_len}  $ matches XR21

@@ -766,6 +766,269 @@ In-band intermodulation held from a kick on OTA 2's output
    edges or the SC biquad's output gates, run bench linearity at ss_cold
    again.
 
+Gain step in the first biquad
+-----------------------------
+
+The input resistor of the Tow-Thomas biquad is ``input_segments``: eight
+segments of 12 kohm a side, of which 8, 4, 2 or 1 feed op-amp A's virtual
+ground at codes 0 to 3 while the rest go to a differential short, and seven
+dummy segments a side that join the virtual ground as signal segments leave
+it. The pole therefore always sees 1.5 kohm a side, and the virtual ground
+always sees eight segments with eight closed and seven open switches. The
+table gives the reason for each size.
+
+.. list-table:: Sizes of the segmented input resistor
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - Segment resistor
+     - res_high_po, W=1.41, 11.977 kohm
+     - 12 kohm less the switch's 23 ohm at mid-rail at tt, so eight in
+       parallel give the former 1.5 kohm; 72 um2 keeps a segment's mismatch
+       near 0.24%, far below the 0.2 dB step limit
+   * - Segment switches
+     - LVT NMOS, W=96, L=0.15, nf=8, body on the switched node
+     - under 1% of a segment (120 ohm) with the virtual ground 70 mV either
+       side of mid-rail at ss_cold (90 ohm at worst)
+   * - Switch wells
+     - 1,000 um2 on each virtual ground, 2,000 um2 on the short
+     - 15 and 30 switches of about 65 um2 each with their taps, modelled as
+       0.32 and 0.6 pF to vdd
+   * - Select inverters
+     - W=4 and 8, L=0.15
+     - 16 gates of 75 to 125 fF on sel4, with edges of 1.2 to 2.4 ns at
+       ss_cold, short beside the preamble that follows a gain change
+
+The switch capacitance on each virtual ground is 1.41 pF at every code, and
+differs by under 0.01% between codes 0 and 3 (scratch .ac of input_segments
+at tt, 24 December 2026). Note that this is about as much as C1, so the
+switches should not grow.
+
+Segment switches over 1% at ss_cold
+   The first cut put the switch bodies on vss. Bench segment_ron then gave
+   107 ohm at mid-rail at ss_cold and 328 ohm at the highest level of the
+   virtual ground (0.87 V with the input common mode 0.1 V high), because
+   0.81 V of source-bulk bias leaves the LVT device little overdrive at 0 C.
+   A PMOS beside it does not help at mid-rail (382 ohm for an LVT PMOS of the
+   same width at L=0.35). Each switch now sits in an isolated p-well with its
+   body on the node it switches to: on the virtual ground for XMA and on the
+   short for XMB. That gives 44 ohm at mid-rail and 90 ohm at worst at
+   ss_cold (bench segment_ron, schematic, commit 4f7a53e). The drain, four
+   inner strips, faces the segment because the body shorts the other side.
+
+The kit's well diode in ngspice
+   The kit's pw2dn diode between a well and vdd drew current from no source
+   in ngspice, and a floating well reached 1.66 V. The wells are modelled as
+   capacitors from the kit's 0.38 fF/um2 and 0.37 fF/um at 0.8 V of reverse
+   bias instead. If you use that diode elsewhere, check its DC currents
+   first.
+
+A keeper on the short pulled vcm at start-up
+   At code 0 every switch to the short is open. A small LVT keeper from vcm
+   to the short, on at code 0, held it at vcm. In bench startup it took vcm
+   12.2 mV from vdd/2 at ss_cold while reset was held (row vcm_reset, 10 mV),
+   and 3.9 mV at tt against 0.22 mV without it, because the short's well
+   capacitance to vdd passed the supply ramp into vcm through the keeper
+   (schematic, scratch runs of 24 December 2026). The keeper was removed.
+   The short's well now holds it near the segments' level by junction
+   leakage (0.90 V at tt), and the next gain change starts from there.
+
+Pole, f0 and Q still move with the code
+   The dummies keep the virtual ground's load, but not the pole's coupling to
+   it. At code 0 every segment joins the pole node to the virtual ground, and
+   the pole's own source resistance (850 ohm) lies in series with all eight.
+   At codes 1 to 3 most segments go to the short, so the fitted pole rises by
+   about 5%, f0 falls by about 3% and Q by about 4% (table below). Resizing
+   the dummies does not cure it. With 15 kohm dummies the shifts were +5.1%,
+   -1.0% and -5.6%, and with 20 kohm +4.8%, +1.1% and -7.1% (scratch runs of
+   bench gain_ac at tt, 24 December 2026). The 12 kohm dummies are kept, and
+   the shifts are held by the rows below.
+
+Code 0 against the unsegmented resistor
+   At code 0 the switches add about 1.4 pF to each virtual ground. The front
+   end at tt then fits to a pole of 9.01 MHz, f0 of 13.94 MHz and Q of 0.944,
+   against 9.69 MHz, 13.88 MHz and 0.863 with the single 1.5 kohm resistor
+   (bench gain_ac at tt, schematic, commits 4f7a53e and fb484c4). The two
+   changes nearly cancel in the channel, as the figures in the last table
+   show.
+
+Limits on the shifts
+~~~~~~~~~~~~~~~~~~~~
+
+The rows gain_step_pole, gain_step_f0 and gain_step_q take their limits from
+the channel's margins at code 0 at the worst corner (CI run of d266136):
+8.0% of cutoff below at ss_cold (4.306 against 3.96 MHz), 11.4% above at
+ff_hot, 11.9 dB of rejection at ff_hot and 118.7 ns of group-delay variation.
+The sensitivities come from the model at tt, with each of f0, Q and the pole
+changed by 3% either way in the parameter file of a model bench run (scratch
+runs of 24 December 2026 on commit ca63795).
+
+.. list-table:: Model figures a percent of change in the front end
+   :header-rows: 1
+
+   * - Changed
+     - Cutoff
+     - Rejection at 11 MHz
+     - Group-delay variation
+   * - Pole
+     - +0.121%
+     - -0.051 dB
+     - +0.060 ns
+   * - f0
+     - -0.044%
+     - -0.026 dB
+     - -0.044 ns
+   * - Q
+     - +0.083%
+     - -0.073 dB
+     - +0.007 ns
+
+Half of the 8.0% cutoff margin is given to the gain step and split in thirds
+over the three shifts, which gives 11%, 30% and 16%, rounded down to 10%, 25%
+and 15%. The cutoff limits the rows, because at these shifts the rejection
+and the group delay use at most 2.3 dB and 1.8 ns. The model run at the
+corners of the limits (pole -10%, f0 +25%, Q -15% and the reverse) moved
+the cutoff by -3.0% and +4.3%, the group delay by up to 2.7 ns, and with all
+three high the rejection by -1.3 dB. Note that the model's rejection at
+11 MHz is deeper than the transistors', so only its change is used.
+
+Figures at each code
+~~~~~~~~~~~~~~~~~~~~
+
+The front end is run in .ac with the canceller off and fitted from 0.3 to
+11 MHz (bench gain_ac, schematic, commit 4f7a53e). The step error is each
+code's 1 MHz gain less code 0's and less 6.02 dB a step.
+
+.. list-table:: Front end at each code (bench gain_ac)
+   :header-rows: 1
+
+   * - Corner, code
+     - Gain at 1 MHz
+     - Step error
+     - Pole
+     - f0
+     - Q
+   * - tt, 0
+     - 12.003 dB
+     -
+     - 9.012 MHz
+     - 13.943 MHz
+     - 0.944
+   * - tt, 1
+     - 5.985 dB
+     - +0.003 dB
+     - 9.358 MHz
+     - 13.657 MHz
+     - 0.913
+   * - tt, 2
+     - -0.035 dB
+     - +0.004 dB
+     - 9.453 MHz
+     - 13.583 MHz
+     - 0.906
+   * - tt, 3
+     - -6.055 dB
+     - +0.004 dB
+     - 9.479 MHz
+     - 13.566 MHz
+     - 0.904
+   * - ss_cold, 0
+     - 12.005 dB
+     -
+     - 7.271 MHz
+     - 11.553 MHz
+     - 0.907
+   * - ss_cold, 1
+     - 5.988 dB
+     - +0.004 dB
+     - 7.532 MHz
+     - 11.336 MHz
+     - 0.880
+   * - ss_cold, 2
+     - -0.032 dB
+     - +0.005 dB
+     - 7.605 MHz
+     - 11.280 MHz
+     - 0.873
+   * - ss_cold, 3
+     - -6.052 dB
+     - +0.005 dB
+     - 7.627 MHz
+     - 11.268 MHz
+     - 0.871
+   * - ff_hot, 0
+     - 11.973 dB
+     -
+     - 11.265 MHz
+     - 16.902 MHz
+     - 1.017
+   * - ff_hot, 1
+     - 5.954 dB
+     - +0.002 dB
+     - 11.729 MHz
+     - 16.513 MHz
+     - 0.980
+   * - ff_hot, 2
+     - -0.066 dB
+     - +0.003 dB
+     - 11.856 MHz
+     - 16.413 MHz
+     - 0.971
+   * - ff_hot, 3
+     - -6.087 dB
+     - +0.003 dB
+     - 11.890 MHz
+     - 16.390 MHz
+     - 0.968
+
+The worst shifts against code 0 are +5.18%, -2.70% and -4.23% for pole, f0
+and Q at tt, +4.90%, -2.46% and -4.00% at ss_cold, and +5.55%, -3.03% and
+-4.76% at ff_hot. These are nominal figures, with no mismatch.
+
+.. list-table:: Op-amp margins and noise at each code (benches opamp_loop and noise, schematic, commit 4f7a53e)
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+   * - Op-amp A margin, tt
+     - 89.5 deg
+     - 89.9 deg
+     - 90.0 deg
+     - 90.0 deg
+   * - Op-amp A margin, ss_cold
+     - 93.2 deg
+     - 93.4 deg
+     - 93.4 deg
+     - 93.4 deg
+   * - Op-amp A margin, ff_hot
+     - 84.4 deg
+     - 85.7 deg
+     - 85.9 deg
+     - 86.0 deg
+   * - Op-amp B margin, tt, ss_cold, ff_hot
+     - 63.0, 62.9, 57.6 deg
+     - 63.0, 62.9, 57.6 deg
+     - 63.0, 62.9, 57.6 deg
+     - 63.0, 62.9, 57.6 deg
+   * - Input-referred noise at 1 MHz, tt
+     - 23.7 nV/rtHz
+     - 52.7 nV/rtHz
+     - 108 nV/rtHz
+     - 218 nV/rtHz
+
+Op-amp A's loop crosses over at 70 MHz at tt at code 0 (75 MHz at ss_cold,
+60 MHz at ff_hot), against 83 MHz and 92.3 deg on the first cut, with the
+switch bodies on vss (bench opamp_loop at tt on commit ca63795). The
+noise roughly doubles a step because the output noise stays about the same
+while the gain halves, and the dummies carry the noise of the segments that
+left the virtual ground.
+
+
 Benches
 -------
 

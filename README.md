@@ -100,7 +100,7 @@ runs, each run alone beside other work.
 | sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 63 to 75 s | 11,759 to 12,867 |
 | sequencer_flow (stock OpenROAD flow on two threads) | 1 | 79 s, 68 s of wall time | |
 | sequencer (Icarus and Verilator) | 1, and 1 under the fault count_short | under 20 s, most of it Verilator's build | |
-| doc, ota_loop, opamp_loop, noise | 3 each | under 10 s each | |
+| doc, ota_loop, opamp_loop, noise, gain_ac, segment_ron | 3 each | under 10 s each | |
 
 `.ci/run` took 25 minutes 48 seconds of wall time and 141 CPU-minutes on
 8 cores on d266136 (the signoff spec check of hybrid_filter 1,030 s, its
@@ -147,10 +147,12 @@ last on each.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| hybrid_filter | inp inn outp outn clk iref rst preamble doc_en | top level with the subcircuit front_end (pole, biquad, DOC) |
+| hybrid_filter | inp inn outp outn clk iref rst preamble doc_en gain1 gain0 | top level with the subcircuit front_end (pole, biquad, DOC) |
+| front_end | inp inn outp outn vcm ibias_opa ibias_opb ibias_doc rst preamble doc_en gain1 gain0 | passive pole, Tow-Thomas biquad and DOC, in `design/hybrid_filter.sp` |
 | passive_pole | inp inn outp outn | 750 ohm per side, 12.2 pF across |
 | opamp_two_stage | inp inn outp outn vcm ibias | Miller two-stage op-amp, NMOS LVT input pair, continuous-time CMFB |
-| towthomas_biquad | inp inn outp outn vcm ibias_a ibias_b dinp dinn | two op-amps, res_high_po and MIM; dinp, dinn are op-amp A's virtual grounds |
+| towthomas_biquad | inp inn outp outn vcm ibias_a ibias_b dinp dinn gain1 gain0 | two op-amps, res_high_po and MIM; dinp, dinn are op-amp A's virtual grounds |
+| input_segments | inp inn outp outn gain1 gain0 vcm | the biquad's input resistor as eight 12 kohm segments a side with seven dummies, LVT switches in their own wells and a static decoder; gain[1:0] of 0, 1, 2, 3 gives 12, 6, 0 and -6 dB |
 | offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
@@ -160,7 +162,9 @@ last on each.
 | bias | iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc | 10 uA mirrors from iref, vcm and vcmi dividers |
 | mode_sequencer (`rtl/`) | clk rst_n gain_strobe hold_cycles[11:0] preamble | preamble high for hold_cycles clock cycles after reset and after each strobe |
 
-Each bias output sources 10 uA into the consumer's diode-connected NFET. The
+gain1 and gain0 are static CMOS levels, and code 0 (both low) gives the
+specification's 12 dB. Each bias output sources 10 uA into the consumer's
+diode-connected NFET. The
 input common mode is vdd/2 within 0.1 V, driven through 100 ohm per side, and
 the output drives 0.5 pF per side. While rst is high the phases hold p1 high,
 the SC integrators' virtual grounds are tied to vcmi and each OTA's outputs to
