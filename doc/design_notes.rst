@@ -1002,7 +1002,7 @@ and Q at tt, +4.90%, -2.46% and -4.00% at ss_cold, and +5.55%, -3.03% and
      - 90.0 deg
    * - Op-amp A margin, ss_cold
      - 93.2 deg
-     - 93.4 deg
+     - 93.1 deg
      - 93.4 deg
      - 93.4 deg
    * - Op-amp A margin, ff_hot
