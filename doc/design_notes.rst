@@ -851,8 +851,55 @@ Code 0 against the unsegmented resistor
    end at tt then fits to a pole of 9.01 MHz, f0 of 13.94 MHz and Q of 0.944,
    against 9.69 MHz, 13.88 MHz and 0.863 with the single 1.5 kohm resistor
    (bench gain_ac at tt, schematic, commits 4f7a53e and fb484c4). The two
-   changes nearly cancel in the channel, as the figures in the last table
-   show.
+   changes nearly cancel in the channel. The table compares code 0 with the
+   CI run of d266136, which had the single resistor.
+
+   .. list-table:: Code 0 against the single input resistor (commit ee24cfa, extracted core where the bench holds it)
+      :header-rows: 1
+
+      * - Figure
+        - Code 0
+        - CI run of d266136
+      * - Gain at 1 MHz, tt (channel)
+        - 12.033 dB
+        - 12.04 dB
+      * - Cutoff, tt (channel)
+        - 4.461 MHz
+        - 4.456 MHz
+      * - Rejection at 11 MHz, tt (channel)
+        - 44.74 dB
+        - 45.1 dB
+      * - Power, tt (channel)
+        - 12.724 mW
+        - 12.72 mW
+      * - DOC normal corner, tt, ss_cold, ff_hot (doc)
+        - 11.48, 10.99, 11.91 kHz
+        - 11.5, 11.0, 11.9 kHz
+      * - DOC preamble corner, tt, ss_cold, ff_hot (doc)
+        - 0.614, 0.593, 0.617 MHz
+        - 0.614, 0.593, 0.617 MHz
+      * - DOC peaking, tt, ss_cold, ff_hot (doc)
+        - 0.75, 0.79, 0.71 dB
+        - 0.71, 0.75, 0.66 dB
+      * - DOC loop margin, tt, ss_cold, ff_hot (doc)
+        - 72.1, 75.0, 70.4 deg
+        - 72.1, 75.0, 70.4 deg
+      * - Start-up, tt, ss_cold, ff_hot (startup)
+        - 0.56, 0.20, 0.56 us
+        - 0.56, 0.20, 0.56 us
+      * - vcm while reset is held, tt, ss_cold, ff_hot (startup)
+        - 0.22, 4.93, 0.02 mV
+        - 0.22, 4.93, 0.02 mV
+      * - Op-amp differential margin, tt, ss_cold, ff_hot (opamp_loop)
+        - 63.0, 62.9, 57.6 deg
+        - 63.1, 63.0, 57.8 deg
+      * - Input-referred noise at 1 MHz, tt (noise)
+        - 23.7 nV/rtHz
+        - 23.7 nV/rtHz
+
+   The DOC's peaking rises by about 0.04 dB with the front end's higher Q,
+   and the rejection at 11 MHz falls by 0.4 dB. Both stay well inside their
+   limits (1 dB and 32 dB).
 
 Limits on the shifts
 ~~~~~~~~~~~~~~~~~~~~
@@ -1020,6 +1067,18 @@ and Q at tt, +4.90%, -2.46% and -4.00% at ss_cold, and +5.55%, -3.03% and
      - 52.7 nV/rtHz
      - 108 nV/rtHz
      - 218 nV/rtHz
+
+In 12 mismatch samples at tt (fixed seeds, bench gain_ac, scratch run of
+24 December 2026) the step error stayed within -0.076 to +0.076 dB (sigma
+0.055 dB over the worst of each sample), the pole shift within 4.4% to 6.0%,
+the f0 shift within -3.1% to -2.2% and the Q shift within -6.2% to -3.1%.
+
+The whole channel at code 3 (-6 dB) gives -6.010 dB at 1 MHz, a cutoff of
+4.481 MHz and 44.96 dB of rejection at 11 MHz at tt (bench channel with
+gain_code of 3, extracted core, commit ee24cfa), against 12.033 dB,
+4.461 MHz and 44.74 dB at code 0. The step of -18.043 dB is 0.019 dB off the
+nominal, and the cutoff is 0.45% higher, where the model's sensitivities
+above predict 0.40%.
 
 Op-amp A's loop crosses over at 70 MHz at tt at code 0 (75 MHz at ss_cold,
 60 MHz at ff_hot), against 83 MHz and 92.3 deg on the first cut, with the
