@@ -815,7 +815,7 @@ Segment switches over 1% at ss_cold
    same width at L=0.35). Each switch now sits in an isolated p-well with its
    body on the node it switches to: on the virtual ground for XMA and on the
    short for XMB. That gives 44 ohm at mid-rail and 90 ohm at worst at
-   ss_cold (bench segment_ron, schematic, commit 4f7a53e). The drain, four
+   ss_cold (bench segment_ron, schematic, commit ee24cfa). The drain, four
    inner strips, faces the segment because the body shorts the other side.
 
 The kit's well diode in ngspice
@@ -850,7 +850,7 @@ Code 0 against the unsegmented resistor
    At code 0 the switches add about 1.4 pF to each virtual ground. The front
    end at tt then fits to a pole of 9.01 MHz, f0 of 13.94 MHz and Q of 0.944,
    against 9.69 MHz, 13.88 MHz and 0.863 with the single 1.5 kohm resistor
-   (bench gain_ac at tt, schematic, commits 4f7a53e and fb484c4). The two
+   (bench gain_ac at tt, schematic, commits ee24cfa and fb484c4). The two
    changes nearly cancel in the channel. The table compares code 0 with the
    CI run of d266136, which had the single resistor.
 
@@ -945,7 +945,7 @@ Figures at each code
 ~~~~~~~~~~~~~~~~~~~~
 
 The front end is run in .ac with the canceller off and fitted from 0.3 to
-11 MHz (bench gain_ac, schematic, commit 4f7a53e). The step error is each
+11 MHz (bench gain_ac, schematic, commit ee24cfa). The step error is each
 code's 1 MHz gain less code 0's and less 6.02 dB a step.
 
 .. list-table:: Front end at each code (bench gain_ac)
@@ -1034,7 +1034,7 @@ The worst shifts against code 0 are +5.18%, -2.70% and -4.23% for pole, f0
 and Q at tt, +4.90%, -2.46% and -4.00% at ss_cold, and +5.55%, -3.03% and
 -4.76% at ff_hot. These are nominal figures, with no mismatch.
 
-.. list-table:: Op-amp margins and noise at each code (benches opamp_loop and noise, schematic, commit 4f7a53e)
+.. list-table:: Op-amp margins and noise at each code (benches opamp_loop and noise, schematic, commit ee24cfa)
    :header-rows: 1
 
    * - Figure
