@@ -152,7 +152,7 @@ last on each.
 | passive_pole | inp inn outp outn | 750 ohm per side, 12.2 pF across |
 | opamp_two_stage | inp inn outp outn vcm ibias | Miller two-stage op-amp, NMOS LVT input pair, continuous-time CMFB |
 | towthomas_biquad | inp inn outp outn vcm ibias_a ibias_b dinp dinn gain1 gain0 | two op-amps, res_high_po and MIM; dinp, dinn are op-amp A's virtual grounds |
-| input_segments | inp inn outp outn gain1 gain0 vcm | the biquad's input resistor as eight 12 kohm segments a side with seven dummies, LVT switches in their own wells and a static decoder; gain[1:0] of 0, 1, 2, 3 gives 12, 6, 0 and -6 dB |
+| input_segments | inp inn outp outn gain1 gain0 | the biquad's input resistor as eight 12 kohm segments a side with seven dummies, LVT switches in their own wells and a static decoder; gain[1:0] of 0, 1, 2, 3 gives 12, 6, 0 and -6 dB |
 | offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
