@@ -23,14 +23,14 @@ vrst rst 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 vdoc_en doc_en 0 {vdd}
 
 * Gain control: 0 dB (code 2) from reset, then a strobe to 12 dB (code 0) at
-* 0.6 us, with gain_in moving with the strobe and held from then on
-.param strobe_time=600n
+* 0.54 us, with gain_in moving with the strobe and held from then on
+.param strobe_time=540n
 vstrobe strobe 0 pwl(0 0 {strobe_time} 0 {strobe_time + 0.1n} {vdd} {strobe_time + 50n} {vdd} {strobe_time + 50.1n} 0)
 vgain_in1 gain_in1 0 pwl(0 {vdd} {strobe_time} {vdd} {strobe_time + 0.1n} 0)
 
 * Preamble length: a short count of 32 for the first acquisition, which ends
 * at 0.53 us, then today's 96 for the count that the strobe loads
-vhold6 hold6 0 pwl(0 0 560n 0 560.1n {vdd})
+vhold6 hold6 0 pwl(0 0 530n 0 530.1n {vdd})
 
 * Run the sequencer's RTL in Icarus. Keep ngspice's tolerances here, since a
 * step rejected after a d_cosim event turns time back, which the Icarus shim
@@ -57,14 +57,14 @@ cadcn outn 0 0.5p
 .control
 set num_threads=1
 save outp outn preamble gain1 gain0 xdut.p2
-tran 1n 2.45u
+tran 1n 2.26u
 
 * Check the sequence: the first count, then the strobe's, with the code taken
 meas tran first_fall when v(preamble)=0.8 fall=1
 meas tran step_rise when v(preamble)=0.8 rise=1 from=0.2u
 meas tran switch_over when v(preamble)=0.8 fall=2
 meas tran gain1_start find v(gain1) at=0.5u
-meas tran gain1_end find v(gain1) at=2.4u
+meas tran gain1_end find v(gain1) at=2.25u
 let sequence_ok = (gain1_start gt 0.8) and (gain1_end lt 0.8) and (switch_over gt 1.7u) and (switch_over lt 1.95u)
 print first_fall step_rise switch_over gain1_start gain1_end sequence_ok
 
@@ -72,8 +72,8 @@ print first_fall step_rise switch_over gain1_start gain1_end sequence_ok
 * switch-over and over 0.3 us after it
 linearize outp outn preamble xdut.p2
 let hold = v(xdut.p2) gt 0.8
-let late = (time ge 2.1u) and (time lt 2.4u)
-let early = (time ge 1.0u) and (time lt 1.8u)
+let late = (time ge 1.95u) and (time lt 2.25u)
+let early = (time ge 0.96u) and (time lt 1.76u)
 let offset_mv = 1000 * mean((v(outp) - v(outn)) * hold * late) / mean(hold * late)
 let offset_preamble_mv = 1000 * mean((v(outp) - v(outn)) * hold * early) / mean(hold * early)
 let switch_step_mv = offset_mv - offset_preamble_mv

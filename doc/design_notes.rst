@@ -836,11 +836,13 @@ A keeper on the short pulled vcm at start-up
    leakage (0.90 V at tt), and the next gain change starts from there.
 
 Pole, f0 and Q still move with the code
-   The dummies keep the virtual ground's load, but not the pole's coupling to
-   it. At code 0 every segment joins the pole node to the virtual ground, and
-   the pole's own source resistance (850 ohm) lies in series with all eight.
-   At codes 1 to 3 most segments go to the short, so the fitted pole rises by
-   about 5%, f0 falls by about 3% and Q by about 4% (table below). Resizing
+   The dummies keep the virtual ground's load, but not the pole's. op-amp
+   A's virtual ground is not at zero at high frequency, and at code 0 all
+   eight segments end there, while at codes 1 to 3 most end on the short.
+   So the pole's load moves with the code, and the fitted pole rises by
+   about 5%, f0 falls by about 3% and Q by about 4% (table below). The
+   response itself moves by a few hundredths of a dB in the band (Gain codes
+   in the model). Resizing
    the dummies does not cure it. With 15 kohm dummies the shifts were +5.1%,
    -1.0% and -5.6%, and with 20 kohm +4.8%, +1.1% and -7.1% (scratch runs of
    bench gain_ac at tt, 24 December 2026). The 12 kohm dummies are kept, and
@@ -900,6 +902,15 @@ Code 0 against the unsegmented resistor
    The DOC's peaking rises by about 0.04 dB with the front end's higher Q,
    and the rejection at 11 MHz falls by 0.4 dB. Both stay well inside their
    limits (1 dB and 32 dB).
+
+   A trim of R2 for the lost Q was tried and not taken. Against the single
+   resistor's front end, code 0 is within 0.007 dB up to 4 MHz and 0.35 dB
+   high at 11 MHz. R2 of 5.5 kohm brings 11 MHz within 0.02 dB but takes
+   0.05 dB off at 4 MHz and 0.10 dB at 9 MHz, and 5.25 kohm takes 0.12 dB
+   off at 4 MHz (scratch .ac of both front ends at tt with the canceller
+   off, commit b810934, schematic). The trim moves the band edge, which sets
+   the cutoff, to buy back rejection that has 12 dB of margin, so R2 stays
+   at 5.74 kohm.
 
 Limits on the shifts
 ~~~~~~~~~~~~~~~~~~~~
