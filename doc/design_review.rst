@@ -327,9 +327,9 @@ Cases from the review of the plan after the specification
 
 The plan for the SC core's settling and linearity, the gain step and the
 Q path was reviewed by reading, with hand calculations, a small numerical
-model of the Tow-Thomas front end and the recorded runs. The gain step's
-analog part and the Q path are not built yet, so their cases are covered by
-that later work and stay open in ``signoff/pending``.
+model of the Tow-Thomas front end and the recorded runs. The gain step is
+built and its cases name their rows. The Q path is not built yet, so its
+cases are covered by that later work and stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -346,12 +346,18 @@ that later work and stay open in ``signoff/pending``.
      - Serious
      - gain loads on every edge on which the count loads, whatever
        preamble and hold_cycles are, and gain_in is held three periods
-       after the strobe rises. The testbench checks gain after every
+       after the strobe rises. gain_in is sampled on the edge before the
+       load edge, so that window has a clock period of margin at each
+       end, where sampling on the load edge itself had none when the
+       strobe just missed a synchronizer edge. The testbench checks gain after every
        strobe and reset release, against a gain_in that changes to another
        code three periods after the strobe. The planted fault that loads
        gain only when preamble rises gives 136 failures in Icarus and
        Verilator together (scratch run of 23 December 2026).
-     - Row sequencer_bench; fault gain_on_preamble
+     - Rows sequencer_bench, sequencer_reset and the flow rows; fault
+       gain_on_preamble; the gain-step offset run (rows
+       gain_step_sequence and offset_gain_step), where the RTL in
+       d_cosim takes code 2 at reset release and code 0 on the strobe
    * - The settling plan blamed the main loop and slewing, not the
        boosters: OTA 2's tail decays with 0.9 to 1.0 ns at ss_cold where
        its main loop alone would give about 0.5 ns, the ring of the
@@ -373,24 +379,33 @@ that later work and stay open in ``signoff/pending``.
        crosstalk run, about 193 CPU-minutes, which is 36 minutes on
        8 cores.
      - Serious
-     - Planned: the pair becomes the channel bench's circuit, per-code
-       cutoffs come from the front end's .ac through the model with one
-       transistor transient at -6 dB, the gain-step offset run acquires
-       with a short first count, and the front ends' I/Q mismatch comes
-       from .ac per sample. This work adds only the in-band linearity
-       transient at tt (195 s of ngspice analysis in recorded run linearity).
-     - CI's time in the README; the gain-step and Q-path work; open items
-       gain_step and q_path
+     - Per-code cutoffs, rejection and group delay come from each code's
+       front-end .ac through the model, with one transistor transient at
+       -6 dB at tt (193 CPU-s), and the gain-step offset run acquires
+       first with a count of 32 (396 s of ngspice analysis at tt for a
+       2.26 us record). Planned for the Q path: the pair becomes the
+       channel bench's circuit, and the front ends' I/Q mismatch comes
+       from .ac per sample.
+     - CI's time in the README; rows gain_code_cutoff_low,
+       gain_code_cutoff_high, gain_code_rejection, gain_code_group_delay,
+       model_cutoff_code3 and offset_gain_step; open item q_path
    * - The segmented input resistor moves f0 and Q: op-amp A's noise gain
        at 13 MHz falls from 4.5 to 1.95 at -6 dB when unused segments
        leave its virtual ground, so f0 rises about 8% and Q falls about
        16%.
      - Serious
-     - Planned: a matching dummy segment goes from the virtual ground to
-       the differential short for each signal segment that leaves it, so
-       op-amp A always sees eight segments. Not built yet.
-     - The gain-step work (.ac of the front end at every code and corner,
-       the model at each code); open item gain_step
+     - A matching dummy segment goes from the virtual ground to the
+       differential short for each signal segment that leaves it, so op-amp
+       A always sees eight segments and the same switch capacitance at every
+       code. op-amp A's margin is then 84 to 93 deg at every code and
+       corner. The fitted pole, f0 and Q still move by up to +5.6%, -3.0%
+       and -4.8% at -6 dB, because the pole's load depends on where the
+       segments end while the virtual ground carries a small voltage at
+       high frequency, but the channel's cutoff moves by only 0.45% at tt
+       (design notes, Gain step in the first biquad).
+     - Rows gain_step_error, gain_step_pole, gain_step_f0, gain_step_q
+       (bench gain_ac at every code and corner), opamp_pm over every code,
+       the model rows at each code, and fault segment_select
    * - A dummy capacitor of OTA 1 reset on p1 and put on the virtual ground
        on p2 adds 2kT times its capacitance of charge noise each period, as
        much as C1 and C4 together, which takes the noise budget to about
