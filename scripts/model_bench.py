@@ -86,6 +86,7 @@ class Bench:
         self.header = header
         self.netlist = netlist
         self.cpu = {}
+        self.running = []
 
     def render(self, template, **tokens):
         path = os.path.join(self.root, "benches", "model", template)
@@ -102,29 +103,60 @@ class Bench:
             raise ModelError(f"the deck template {template} keeps {', '.join(sorted(set(left)))}")
         return text
 
-    def ngspice(self, name, text):
-        """Run one deck in the run folder, and return its printed figures and its CPU seconds."""
+    def start_ngspice(self, name, text):
+        """Start one deck in the run folder, and return the run to finish."""
         deck = os.path.join(self.run_dir, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(text)
         log(f"{name}: ngspice -b {deck}")
-        before = child_cpu()
+        output = (open(os.path.join(self.run_dir, f"{name}.out"), "w+"), open(os.path.join(self.run_dir, f"{name}.err"), "w+"))
         try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.run_dir, capture_output=True, text=True)
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.run_dir, stdout=output[0], stderr=output[1])
         except OSError as error:
+            for stream in output:
+                stream.close()
             raise ModelError(f"cannot run ngspice: {error.strerror}") from None
-        cpu = child_cpu() - before
-        output = result.stdout + result.stderr
+        run = (name, process, output)
+        self.running.append(run)
+        return run
+
+    def finish_ngspice(self, run):
+        """Wait for one deck, and return its printed figures and its CPU seconds."""
+        name, process, output = run
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.running.remove(run)
+        cpu = usage.ru_utime + usage.ru_stime
+        streams = []
+        for stream in output:
+            stream.seek(0)
+            streams.append(stream.read())
+            stream.close()
+            os.remove(stream.name)
+        stdout, text = streams[0], streams[0] + streams[1]
         with open(os.path.join(self.run_dir, f"{name}.log"), "w") as handle:
-            handle.write(output)
-        failure = SIMULATOR_FAILURES.search(output)
-        if result.returncode != 0 or failure:
-            reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+            handle.write(text)
+        failure = SIMULATOR_FAILURES.search(text)
+        if process.returncode != 0 or failure:
+            reason = failure.group(0).strip() if failure else f"exit status {process.returncode}"
             raise ModelError(f"{name}: ngspice failed ({reason}), see {name}.log")
-        analysis = re.search(r"Total analysis time \(seconds\)\s*=\s*(\S+)", output)
+        analysis = re.search(r"Total analysis time \(seconds\)\s*=\s*(\S+)", text)
         log(f"{name}: {cpu:.1f} CPU-s" + (f", ngspice analysis {float(analysis.group(1)):.1f} s" if analysis else ""))
         self.cpu[name] = cpu
-        return parse_figures(result.stdout), cpu
+        return parse_figures(stdout), cpu
+
+    def ngspice(self, name, text):
+        """Run one deck in the run folder, and return its printed figures and its CPU seconds."""
+        return self.finish_ngspice(self.start_ngspice(name, text))
+
+    def stop_all(self):
+        for name, process, output in self.running:
+            log(f"{name}: stopped")
+            process.kill()
+            process.wait()
+            for stream in output:
+                stream.close()
+        self.running.clear()
 
     def python(self, name, arguments):
         """Run one project script, and return its printed figures and its CPU seconds."""
@@ -311,6 +343,18 @@ def main():
             raise ModelError("the netlist holds no sky130_fd_sc_hd__clkbuf_4; list it in the bench's cells")
         log(f"corner {corner}, netlist {bench.netlist}")
 
+        # Start the transistor channels, which take most of the bench's time, beside the block runs
+        stop = CHANNEL_START + CHANNEL_LENGTH
+        channel = bench.start_ngspice("channel", bench.render(
+            "channel.sp", STOP=f"{stop:g}", GAIN_CODE=0, TONE=f"{CHANNEL_TONE:g}", RECORD="channel.dat"))
+        checked_name = f"channel_code{CHECKED_CODE}"
+        checked_channel = None
+        if corner in CHECKED_CORNERS:
+            tone = CHANNEL_TONE * NOMINAL_GAIN[0] / NOMINAL_GAIN[CHECKED_CODE]
+            log(f"{checked_name}: transistor channel at gain code {CHECKED_CODE} with tones of {tone:g} V")
+            checked_channel = bench.start_ngspice(checked_name, bench.render(
+                "channel.sp", STOP=f"{stop:g}", GAIN_CODE=CHECKED_CODE, TONE=f"{tone:g}", RECORD=f"{checked_name}.dat"))
+
         # Read the SC biquad's capacitors from the netlist
         units, wiring, ground = model_fit.read_capacitors(netlist, "sc_biquad")
         geometries = model_fit.mim_geometries(units)
@@ -356,10 +400,8 @@ def main():
         for line in text.splitlines():
             log(f"  {line}")
 
-        # Run the transistor channel
-        stop = CHANNEL_START + CHANNEL_LENGTH
-        bench.ngspice("channel", bench.render("channel.sp", STOP=f"{stop:g}", GAIN_CODE=0, TONE=f"{CHANNEL_TONE:g}",
-                                                 RECORD="channel.dat"))
+        # Wait for the transistor channel
+        bench.finish_ngspice(channel)
         figures, _ = bench.python("channel_measure", [
             "channel_measure.py", bench.path("channel.dat"), "--start", f"{CHANNEL_START:g}", "--length", f"{CHANNEL_LENGTH:g}"])
         channel_cutoff, channel_rejection = require(figures, ("cutoff_mhz", "rejection_11mhz_db"),
@@ -401,12 +443,9 @@ def main():
             print(f"{name} = {value:.6g}", flush=True)
 
         # Check the model at -6 dB against one transistor channel
-        if corner in CHECKED_CORNERS:
-            tone = CHANNEL_TONE * NOMINAL_GAIN[0] / NOMINAL_GAIN[CHECKED_CODE]
-            name = f"channel_code{CHECKED_CODE}"
-            log(f"{name}: transistor channel at gain code {CHECKED_CODE} with tones of {tone:g} V")
-            bench.ngspice(name, bench.render("channel.sp", STOP=f"{stop:g}", GAIN_CODE=CHECKED_CODE, TONE=f"{tone:g}",
-                                              RECORD=f"{name}.dat"))
+        if checked_channel:
+            name = checked_name
+            bench.finish_ngspice(checked_channel)
             figures, _ = bench.python(f"{name}_measure", [
                 "channel_measure.py", bench.path(f"{name}.dat"), "--start", f"{CHANNEL_START:g}", "--length", f"{CHANNEL_LENGTH:g}"])
             checked_gain, checked_cutoff, checked_rejection = require(
@@ -426,6 +465,7 @@ def main():
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
     finally:
+        bench.stop_all()
         if bench.cpu:
             log("CPU-s by step: " + ", ".join(f"{name} {cpu:.1f}" for name, cpu in bench.cpu.items()))
     return 0

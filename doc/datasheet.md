@@ -31,6 +31,7 @@ model `model/hybrid_filter_model.sv` for chip simulations.
 | rst | input | active-high reset of the clock phases, the SC biquad and the DOC's integrating capacitance |
 | preamble | input | high for the DOC's wide corner, low for normal mode; drive it from the mode sequencer |
 | doc_en | input | high to close the DOC loop |
+| gain1, gain0 | input | gain code of the first biquad (gain[1:0]), CMOS levels; drive them from the mode sequencer's gain outputs |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The mode sequencer (`rtl/mode_sequencer.sv`) is a separate block with the pins
@@ -44,8 +45,8 @@ phases: p1 while clk is high and p2 while it is low. The SC biquad samples the
 front end on p1, and the track-and-hold tracks the SC biquad's output on p1
 and holds it from the end of the early phase p1eb through p2, so the ADC must
 sample outp and outn while clk is low.
-The passband gain is 12 dB, and the group delay in the band is about 80 to
-110 ns on the model.
+The passband gain is 12 dB at gain code 0, and the group delay in the band
+is about 80 to 110 ns on the model.
 
 Hold rst high for at least 100 ns after the supply and clk are up, and for
 0.5 us after vdd reaches 90% when rst comes from a power-on reset. While rst
@@ -60,6 +61,44 @@ reset and after each gain change, drive preamble high through the mode
 sequencer, which widens the corner to about 0.6 MHz so that the offset is
 acquired within about 1 us, and then returns to normal mode. The offset
 benches use hold_cycles = 96 (1.2 us).
+
+### Gain step
+
+The gain code selects how many of the eight input segments of each side feed
+the first biquad's virtual ground: all eight at code 0, four, two or one at
+codes 1 to 3. The others go to a differential short, and as many dummy
+segments join the virtual ground, so the passive pole and op-amp A see the
+same resistance at every code. The canceller's loop does not depend on the
+code. The table gives the front end's gain at 1 MHz (the Tow-Thomas output,
+canceller off) from bench gain_ac of the CI run of commit 15302a2, on the
+schematic.
+
+| Code | Nominal | tt | ss_cold | ff_hot | Input-referred noise at 1 MHz, tt |
+|---|---|---|---|---|---|
+| 0 | 12 dB | 12.003 dB | 12.005 dB | 11.973 dB | 23.7 nV/rtHz |
+| 1 | 6 dB | 5.985 dB | 5.988 dB | 5.954 dB | 52.7 nV/rtHz |
+| 2 | 0 dB | -0.035 dB | -0.032 dB | -0.066 dB | 108 nV/rtHz |
+| 3 | -6 dB | -6.055 dB | -6.052 dB | -6.087 dB | 218 nV/rtHz |
+
+Each step is within 0.005 dB of 6.02 dB at every corner. The whole channel
+at code 3 gives -6.02 dB at 1 MHz, a cutoff of 4.476 MHz and 44.9 dB of
+rejection at 11 MHz at tt (model bench, transistor channel with the core
+extracted, same CI run). The model's cutoff stays within 4.32 to 4.53 MHz and
+its group-delay variation under 31.4 ns over every code and corner. The
+input-referred noise rises about 6 dB a step, because the output noise
+changes little while the gain falls. At code 3 the input may swing 2 V
+peak-to-peak differential for 1 V at the output.
+
+A gain change is a mode change. Send gain_in with gain_strobe, so that the
+sequencer loads the code and raises preamble on the same clock edge, and the
+canceller acquires the offset at the new gain. In bench offset_gain_step the
+canceller first acquires at 0 dB with hold_cycles of 32, and a strobe then
+moves the code to 12 dB with a count of 96, with 10 mV at the input and
+12.5 mV training lines at 1.25, 2.5 and 3.75 MHz at the input while preamble
+is high. The output offset after the switch-over is 11.97, 11.62 and 10.46 mV
+at tt, ss_cold and ff_hot, inside 15 mV (same CI run, core extracted). Most
+of it is the step at the switch-over (12.9, 11.2 and 12.5 mV), the training
+lines' ripple that the canceller holds when preamble falls.
 
 ### Mode sequencer timing
 
