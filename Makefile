@@ -59,15 +59,9 @@ bench: rtl extract
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# signoff shares its cores equally among the fault runs, so with one job a core
-# each fault gets one and the fault doc_select reruns the model bench at its
-# three corners one after another. Twice the cores lets those run side by side;
-# the spec check is bound by the CPU either way.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
-
 signoff: rtl extract
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
-	signoff run signoff/sc_biquad.toml -j $(SIGNOFF_JOBS)
+	signoff run $(CONFIG)
+	signoff run signoff/sc_biquad.toml
 
 test: unit signoff
 
