@@ -1099,6 +1099,31 @@ while the gain halves, and the dummies carry the noise of the segments that
 left the virtual ground.
 
 
+Offset after a gain step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench offset_gain_step runs the channel with the sequencer's RTL in d_cosim.
+The gain control sends code 2 (0 dB) at reset release with hold_cycles of
+32, so the canceller makes a short first acquisition, and about 15 ns
+after preamble falls it raises gain_strobe with code 0 (12 dB) and hold_cycles of
+96, today's preamble length. The input holds 10 mV of offset and, while
+preamble is high, 12.5 mV training lines at 1.25, 2.5 and 3.75 MHz (50 mV at
+the biquad output at 12 dB). The row gain_step_sequence checks that the
+code was taken at reset release and on the strobe and that the second
+preamble fell on time, so the offset is read after the intended sequence.
+The output offset after the switch-over is 11.97, 11.62 and 10.46 mV at tt,
+ss_cold and ff_hot (CI run of ea260b5), within 15 mV, and almost all of it
+is the step at the switch-over (12.9, 11.2 and 12.5 mV), the training
+lines' ripple that the canceller holds when preamble falls (open row
+training_ripple). Without the lines, the acquisition after reset in row
+offset_acquired ends within 1.4 mV.
+
+The first cut started the strobe at 0.6 us and read the offset 0.28 us after
+the switch-over, a 2.45 us record that took 440 s of ngspice analysis at
+tt. Starting the strobe right after the first count and reading 0.18 us
+after the switch-over gives 2.26 us and 396 s (scratch runs at tt on
+4c50182 and 15302a2).
+
 Benches
 -------
 
@@ -1354,6 +1379,26 @@ Seven front ends in one .ac deck
 
 CI time
 -------
+
+The gain step took ``.ci/run`` from 25 minutes 48 seconds (d266136) to
+37 minutes 55 seconds on 15302a2 (spec check 1,340 s, faults 897 s, 178
+CPU-minutes), and that run failed, because the fault doc_polarity no longer
+applied to the front end with its gain pins. Its patch was rebased. The spec
+check gained the gain-step offset run at three corners (1,168 CPU-s, under
+the tolerances that d_cosim imposes) and the transistor channel at -6 dB,
+and signoff gives each of its six fault items one core of eight, so the
+fault doc_select ran the model bench at its three corners one after another,
+with the two transistor channels at tt in series (895 s). The model bench
+now starts its transistor channels beside its block runs, which took its run
+at tt from about 430 s to 202 s of wall time, and ``.ci/run`` on 31729bc
+passed in 32 minutes 58 seconds (spec 1,281 s, faults 580 s).
+
+Twice the cores for signoff (``-j 16``) gave each fault three cores, and the
+faults took 212 s on ea260b5, but the spec check then took 1,762 s, because
+sixteen simulations on eight cores nearly tripled the CPU time of each yield
+sample (11,303 CPU-s for the 30 against 4,010), so ``.ci/run`` took 34
+minutes 48 seconds. signoff runs with one job a core again, and the run stays
+over the plan's 30 minutes (open item ci_time).
 
 The CI run of commit 0dfdb81 took 24 minutes 15 seconds of wall time on
 8 cores (the signoff spec check 946 s, its faults 407 s); its CPU time was

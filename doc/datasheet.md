@@ -70,7 +70,7 @@ codes 1 to 3. The others go to a differential short, and as many dummy
 segments join the virtual ground, so the passive pole and op-amp A see the
 same resistance at every code. The canceller's loop does not depend on the
 code. The table gives the front end's gain at 1 MHz (the Tow-Thomas output,
-canceller off) from bench gain_ac of the CI run of commit 15302a2, on the
+canceller off) from bench gain_ac of the CI run of commit ea260b5, on the
 schematic.
 
 | Code | Nominal | tt | ss_cold | ff_hot | Input-referred noise at 1 MHz, tt |
@@ -132,7 +132,7 @@ a 5% derate).
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit d266136 (`signoff run
+Every figure comes from the CI run of commit ea260b5 (`signoff run
 signoff/hybrid_filter.toml` and `signoff run signoff/sc_biquad.toml`, made by
 `make test` in `.ci/run`) at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low
@@ -140,28 +140,36 @@ resistors and capacitors). Min and max are over those three corners, and
 typical is tt. The view is transistors: the SC biquad core (and the OTA
 alone in ota_loop) is its extracted layout with capacitance only, every other
 block is schematic with estimated wire loads, and group delay and the model's
-cutoff error come from the model.
+cutoff figures come from the model. Figures are at gain code 0 (12 dB) unless
+the condition names another code.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Bench, view |
 |---|---|---|---|---|---|---|
-| Cutoff (-3 dB below the 1 MHz gain) | normal mode | 4.306 MHz | 4.456 MHz | 4.524 MHz | 3.96 to 5.04 MHz | channel, extracted core |
-| Passband gain at 1 MHz | | 12.04 dB | 12.04 dB | 12.09 dB | 11.5 to 12.5 dB at tt, 11 to 13 dB | channel, extracted core |
-| Rejection at 11 MHz | relative to 1 MHz | 43.9 dB | 45.1 dB | 49.8 dB | 32 dB or more | channel, extracted core |
+| Cutoff (-3 dB below the 1 MHz gain) | normal mode | 4.312 MHz | 4.461 MHz | 4.526 MHz | 3.96 to 5.04 MHz | channel, extracted core |
+| Passband gain at 1 MHz | | 12.03 dB | 12.03 dB | 12.09 dB | 11.5 to 12.5 dB at tt, 11 to 13 dB | channel, extracted core |
+| Rejection at 11 MHz | relative to 1 MHz | 43.6 dB | 44.7 dB | 49.4 dB | 32 dB or more | channel, extracted core |
 | SC biquad alone, 1 MHz over 11 MHz | two tones | 40.6 dB | 40.6 dB | 42.2 dB | 32 dB or more | sc_tones, extracted core |
 | Power | multitone record, clock phases included | | 12.72 mW | | 14 mW at tt | channel, extracted core |
-| In-band IM3 | two tones at 1 V peak-to-peak differential out | | -64.1 dBc | | -50 dBc at tt | linearity, extracted core |
-| Group-delay variation, 0.3 to 4 MHz | normal mode | 30.8 ns | 31.2 ns | 31.3 ns | 150 ns | model |
-| Model cutoff error against the transistors | same corner | 0.01% | 0.39% | 0.43% | 5% | model and channel |
+| In-band IM3 | two tones at 1 V peak-to-peak differential out | | -64.8 dBc | | -50 dBc at tt | linearity, extracted core |
+| Group-delay variation, 0.3 to 4 MHz | normal mode | 30.2 ns | 30.8 ns | 31.1 ns | 150 ns | model |
+| Model cutoff error against the transistors | same corner | 0.10% | 0.60% | 0.60% | 5% | model and channel |
+| Gain step error | codes 1 to 3 against 6.02 dB a step | | 0.004 dB | 0.005 dB | 0.2 dB | gain_ac, schematic |
+| Cutoff over gain codes | codes 0 to 3, model | 4.319 MHz | 4.435 to 4.450 MHz | 4.534 MHz | 3.96 to 5.04 MHz | model |
+| Rejection at 11 MHz over gain codes | transistors at code 0, moved by the model | 43.6 dB | 44.6 dB | 49.4 dB | 32 dB or more | model and channel |
+| Group-delay variation over gain codes | codes 0 to 3, model | 30.8 ns | 31.2 ns | 31.4 ns | 150 ns | model |
+| Model cutoff error at -6 dB | code 3, tt | | 0.58% | | 5% | model and channel |
 | Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 30 of 30 | | 29 of 30 | offset, extracted core |
-| Output offset sigma | 30 samples at tt and 1.62 V | | 5.7 mV | | reported | offset, extracted core |
-| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.40 mV | -0.65 mV | -0.01 mV | 15 mV | offset_sequencer, extracted core |
+| Output offset sigma | 30 samples at tt and 1.62 V | | 4.7 mV | | reported | offset, extracted core |
+| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.39 mV | -0.53 mV | -0.01 mV | 15 mV | offset_sequencer, extracted core |
+| Output offset after a gain step | 0 to 12 dB, 10 mV at the input, training lines, sequencer RTL | 10.46 mV | 11.97 mV | 11.97 mV | 15 mV | offset_gain_step, extracted core |
 | DOC corner, normal mode | | 10.99 kHz | 11.48 kHz | 11.91 kHz | 20 kHz or less | doc, schematic |
 | DOC corner, preamble mode | | 0.593 MHz | 0.614 MHz | 0.617 MHz | 0.5 MHz or more | doc, schematic |
-| DOC peaking | either mode | 0.66 dB | 0.71 dB | 0.75 dB | 1 dB or less | doc, schematic |
+| DOC peaking | either mode | 0.71 dB | 0.75 dB | 0.79 dB | 1 dB or less | doc, schematic |
 | Input-referred noise at 1 MHz | .noise estimate of the continuous-time part | 23.7 nV/rtHz | 23.7 nV/rtHz | 24.0 nV/rtHz | 20 nV/rtHz (stretch) | noise, schematic |
 | Start-up | supply at 90% to every common mode within 50 mV | 0.20 us | 0.56 us | 0.56 us | 2 us | startup, extracted core |
-| Op-amp differential margin | in place | 57.8 deg | 63.1 deg | 63.1 deg | 55 deg | opamp_loop, schematic |
-| Op-amp CMFB margin | in place | 58.0 deg | 65.4 deg | 73.8 deg | 45 deg | opamp_loop, schematic |
+| Op-amp differential margin | in place, every gain code | 57.6 deg | 63.0 deg | 63.0 deg | 55 deg | opamp_loop, schematic |
+| Op-amp CMFB margin | in place | 57.9 deg | 65.3 deg | 73.8 deg | 45 deg | opamp_loop, schematic |
+| Input segment switch on-resistance | virtual ground 70 mV either side of mid-supply | 20.4 ohm | 30.8 ohm | 89.9 ohm | 120 ohm | segment_ron, schematic |
 | OTA margin, worse phase | | 59.6 deg | 63.6 deg | 65.7 deg | 55 deg | ota_loop, extracted OTA |
 | Booster margin, worse phase | | 55.4 deg | 57.8 deg | 57.8 deg | 45 deg | ota_loop, extracted OTA |
 | Clock non-overlap | | 0.314 ns | 0.440 ns | 0.683 ns | 0.3 ns | ota_settle, extracted core |
@@ -172,7 +180,7 @@ because ngspice has no periodic noise analysis and its devices are silent in
 transient. The sequencer with its gain ports passes its testbench (1,074
 checks in Icarus and in Verilator) and its reset test with no failure and no
 unknown output bit, and routes with no violation (benches sequencer and
-sequencer_flow, scratch runs of 23 December 2026).
+sequencer_flow, CI run of ea260b5).
 
 The model runs about 2,000 to 3,000 times faster than the transistors per
 simulated microsecond (model_speed_ratio of the model bench in the same CI
