@@ -43,39 +43,12 @@ module front_end_model #(
   localparam real PI = 3.14159265358979;
   localparam real STEP = 1.0 / (16.0 * CLOCK_HZ);
 
-  function automatic real code_gain(input integer code);
+  function automatic real by_code(input integer code, input real code0, input real code1, input real code2, input real code3);
     case (code)
-      0: code_gain = FE_GAIN;
-      1: code_gain = FE_GAIN_1;
-      2: code_gain = FE_GAIN_2;
-      default: code_gain = FE_GAIN_3;
-    endcase
-  endfunction
-
-  function automatic real code_pole(input integer code);
-    case (code)
-      0: code_pole = 2.0 * PI * POLE_HZ;
-      1: code_pole = 2.0 * PI * POLE_HZ_1;
-      2: code_pole = 2.0 * PI * POLE_HZ_2;
-      default: code_pole = 2.0 * PI * POLE_HZ_3;
-    endcase
-  endfunction
-
-  function automatic real code_w0(input integer code);
-    case (code)
-      0: code_w0 = 2.0 * PI * TT_F0_HZ;
-      1: code_w0 = 2.0 * PI * TT_F0_HZ_1;
-      2: code_w0 = 2.0 * PI * TT_F0_HZ_2;
-      default: code_w0 = 2.0 * PI * TT_F0_HZ_3;
-    endcase
-  endfunction
-
-  function automatic real code_q(input integer code);
-    case (code)
-      0: code_q = TT_Q;
-      1: code_q = TT_Q_1;
-      2: code_q = TT_Q_2;
-      default: code_q = TT_Q_3;
+      0: by_code = code0;
+      1: by_code = code1;
+      2: by_code = code2;
+      default: by_code = code3;
     endcase
   endfunction
 
@@ -99,16 +72,16 @@ module front_end_model #(
       //   dpole/dt = WP (vin - pole)
       //   dlossy/dt = W0 (FE_GAIN pole + FE_OFFSET_V - correction - vtt) - W0 / TT_Q lossy
       //   dvtt/dt = W0 lossy
-      wp = code_pole(code);
-      w0 = code_w0(code);
+      wp = 2.0 * PI * by_code(code, POLE_HZ, POLE_HZ_1, POLE_HZ_2, POLE_HZ_3);
+      w0 = 2.0 * PI * by_code(code, TT_F0_HZ, TT_F0_HZ_1, TT_F0_HZ_2, TT_F0_HZ_3);
       for (i = 0; i < 3; i = i + 1) begin
         for (j = 0; j < 3; j = j + 1) a[i][j] = 0.0;
         for (j = 0; j < 2; j = j + 1) b[i][j] = 0.0;
       end
       a[0][0] = -wp;
       b[0][0] = wp;
-      a[1][0] = w0 * code_gain(code);
-      a[1][1] = -w0 / code_q(code);
+      a[1][0] = w0 * by_code(code, FE_GAIN, FE_GAIN_1, FE_GAIN_2, FE_GAIN_3);
+      a[1][1] = -w0 / by_code(code, TT_Q, TT_Q_1, TT_Q_2, TT_Q_3);
       a[1][2] = -w0;
       b[1][1] = w0;
       a[2][1] = w0;
