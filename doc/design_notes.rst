@@ -1398,7 +1398,8 @@ faults took 212 s on ea260b5, but the spec check then took 1,762 s, because
 sixteen simulations on eight cores nearly tripled the CPU time of each yield
 sample (11,303 CPU-s for the 30 against 4,010), so ``.ci/run`` took 34
 minutes 48 seconds. signoff runs with one job a core again, and the run stays
-over the plan's 30 minutes (open item ci_time).
+over the plan's 30 minutes (open item ci_time): 35 minutes 9 seconds on
+f804bd7, with the same benches on a machine that ran about 10% slower.
 
 The CI run of commit 0dfdb81 took 24 minutes 15 seconds of wall time on
 8 cores (the signoff spec check 946 s, its faults 407 s); its CPU time was

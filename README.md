@@ -118,7 +118,10 @@ channels at tt one after the other.
 
 `.ci/run` took 32 minutes 58 seconds of wall time and 178 CPU-minutes on
 8 cores on 31729bc (the signoff spec check of hybrid_filter 1,281 s, its
-faults 580 s), over the plan's 30 minutes (open item ci_time). The gain step
+faults 580 s), and 35 minutes 9 seconds and 189 CPU-minutes on f804bd7 with
+the same benches (spec 1,380 s, faults 608 s; the machine ran about 10%
+slower, 4,397 against 4,010 CPU-s for the yield samples). Both are over the
+plan's 30 minutes (open item ci_time). The gain step
 added about 1,400 CPU-s to the spec check (the gain-step offset run at three
 corners and the transistor channel at -6 dB), and the fault doc_select, which
 signoff runs on one core, reruns the model bench at its three corners one
