@@ -15,11 +15,6 @@ CODES = 4
 NOMINAL_STEP_DB = 20 * math.log10(2)
 REFERENCE_HZ = 1e6
 
-# The model bench's fit band and its limits on the fit's error
-FIT_BAND = (0.3e6, 11e6)
-FIT_LIMIT_DB = 0.5
-FIT_LIMIT_DEG = 5.0
-
 
 def log(message):
     print(f"gain_ac_measure: {message}", file=sys.stderr, flush=True)
@@ -38,12 +33,7 @@ def gain_at(frequency, response, at_hz):
 
 def fit_code(frequency, response):
     """Gain at 1 MHz (dB), pole (Hz), f0 (Hz) and Q of one code's response."""
-    gain, pole_hz, f0_hz, q = model_fit.fit_front_end(frequency, response, FIT_BAND)
-    error_db, error_deg = model_fit.fit_error(
-        frequency, response,
-        lambda f: gain * model_fit.pole_response(f, pole_hz) * model_fit.lowpass2_response(f, f0_hz, q), FIT_BAND)
-    if error_db > FIT_LIMIT_DB or error_deg > FIT_LIMIT_DEG:
-        raise ModelError(f"the response is no pole and biquad: the fit misses by {error_db:.2f} dB, {error_deg:.1f} deg")
+    _, pole_hz, f0_hz, q, error_db, error_deg = model_fit.fit_checked(frequency, response)
     return {"gain_db": gain_at(frequency, response, REFERENCE_HZ), "pole_hz": pole_hz, "f0_hz": f0_hz, "q": q,
             "fit_error_db": error_db, "fit_error_deg": error_deg}
 

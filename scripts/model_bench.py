@@ -18,10 +18,6 @@ from records import RecordError, read_columns
 
 CLOCK_HZ = 80e6
 
-# Band of the front-end fit: the group-delay band up to the 11 MHz rejection tone
-FIT_BAND = (0.3e6, 11e6)
-FIT_LIMIT_DB = 0.5
-FIT_LIMIT_DEG = 5.0
 
 # Offset transient: reset ends at 100 ns and the SC biquad rings out by 400 ns
 OFFSET_STOP = 0.6e-6
@@ -189,18 +185,12 @@ def read_netlist(path):
 def fit_code(frequency, response, code):
     """Gain, pole, f0 and Q of the front end at one gain code, within the fit-error limits."""
     try:
-        gain, pole_hz, f0_hz, q = model_fit.fit_front_end(frequency, response, FIT_BAND)
+        gain, pole_hz, f0_hz, q, error_db, error_deg = model_fit.fit_checked(frequency, response)
     except ModelError as error:
         raise ModelError(f"the front end at gain code {code}: {error}") from None
-    error_db, error_deg = model_fit.fit_error(
-        frequency, response,
-        lambda f: gain * model_fit.pole_response(f, pole_hz) * model_fit.lowpass2_response(f, f0_hz, q), FIT_BAND)
-    log(f"front end fit at gain code {code} over {FIT_BAND[0] / 1e6:g} to {FIT_BAND[1] / 1e6:g} MHz: gain {gain:.4f}, "
-        f"pole {pole_hz / 1e6:.3f} MHz, Tow-Thomas {f0_hz / 1e6:.3f} MHz Q {q:.4f}, "
+    log(f"front end fit at gain code {code} over {model_fit.FIT_BAND[0] / 1e6:g} to {model_fit.FIT_BAND[1] / 1e6:g} MHz: "
+        f"gain {gain:.4f}, pole {pole_hz / 1e6:.3f} MHz, Tow-Thomas {f0_hz / 1e6:.3f} MHz Q {q:.4f}, "
         f"largest error {error_db:.3f} dB {error_deg:.2f} deg")
-    if error_db > FIT_LIMIT_DB or error_deg > FIT_LIMIT_DEG:
-        raise ModelError(f"the front end at gain code {code} is no pole and biquad: "
-                         f"the fit misses by {error_db:.2f} dB, {error_deg:.1f} deg")
     return {"fe_gain": gain, "pole_hz": pole_hz, "tt_f0_hz": f0_hz, "tt_q": q}
 
 
@@ -245,7 +235,7 @@ def front_end(bench, sc_load):
     # Fit the whole front end at each code, and the pole node alone as a check
     fitted = {code: fit_code(frequency, coded[code], code) for code in CODES}
     f0_hz, q = fitted[0]["tt_f0_hz"], fitted[0]["tt_q"]
-    node_gain, node_pole = model_fit.fit_pole(frequency, pole, FIT_BAND)
+    node_gain, node_pole = model_fit.fit_pole(frequency, pole, model_fit.FIT_BAND)
     near = abs(frequency - 0.1e6).argmin()
     log(f"pole node alone: divider {node_gain:.4f}, pole {node_pole / 1e6:.3f} MHz; "
         f"front-end gain {abs(off[near]):.4f} at {frequency[near] / 1e6:g} MHz, {abs(off[0]):.4f} at {frequency[0]:g} Hz")

@@ -113,6 +113,23 @@ def fit_error(frequency, response, fitted, band):
     return float(np.max(np.abs(20 * np.log10(np.abs(ratio))))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
 
 
+# Band of a front-end fit, the group-delay band up to the 11 MHz rejection
+# tone, and the largest error of a fit that still counts as a pole and biquad
+FIT_BAND = (0.3e6, 11e6)
+FIT_LIMIT_DB = 0.5
+FIT_LIMIT_DEG = 5.0
+
+
+def fit_checked(frequency, response):
+    """Gain, pole (Hz), f0 (Hz) and Q over FIT_BAND, with the fit's largest errors, within the limits."""
+    gain, pole_hz, f0_hz, q = fit_front_end(frequency, response, FIT_BAND)
+    error_db, error_deg = fit_error(
+        frequency, response, lambda f: gain * pole_response(f, pole_hz) * lowpass2_response(f, f0_hz, q), FIT_BAND)
+    if error_db > FIT_LIMIT_DB or error_deg > FIT_LIMIT_DEG:
+        raise ModelError(f"the response is no pole and biquad: the fit misses by {error_db:.2f} dB, {error_deg:.1f} deg")
+    return gain, pole_hz, f0_hz, q, error_db, error_deg
+
+
 def _log_crossing(frequency, magnitude, level, falling, what):
     """First frequency where magnitude falls (or rises) through level, interpolated on log scales."""
     if frequency.shape != magnitude.shape or frequency.ndim != 1 or len(frequency) < 2:
