@@ -4,12 +4,12 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CASES = os.path.join(HERE, "cases")
 SCRIPT = os.path.join(HERE, "..", "scripts", "gain_ac_measure.py")
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
@@ -31,6 +31,24 @@ def gain_db(gain, pole_hz, f0_hz, q):
 
 def run(record):
     return subprocess.run([sys.executable, SCRIPT, record], capture_output=True, text=True)
+
+
+def write_record(path, responses, garble_line=None):
+    """The four codes' responses as ngspice's wrdata writes them: frequency, real; frequency, imaginary; ..."""
+    columns = []
+    for response in responses:
+        columns += [FREQUENCY, response.real, FREQUENCY, response.imag]
+    lines = [" ".join(f"{value:.10e}" for value in row) for row in np.column_stack(columns)]
+    if garble_line is not None:
+        lines[garble_line] = lines[garble_line].replace("e+05", "x+05", 1)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# Code 2 is 0.1 dB low with its pole 5% high and Q at 0.90, code 1's Q is
+# 0.91 and code 3's f0 is 3% low
+KNOWN_CODES = [(4.0, 9e6, 14e6, 0.94), (2.0, 9e6, 14e6, 0.91), (10 ** (-0.1 / 20), 9.45e6, 14e6, 0.90),
+               (0.5, 9e6, 14e6 * 0.97, 0.94)]
 
 
 def figures(text):
@@ -109,9 +127,19 @@ class Fits(unittest.TestCase):
 
 
 class Script(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.responses = [front_end(*values) for values in KNOWN_CODES]
+
+    def record(self, name, responses, garble_line=None):
+        path = os.path.join(self.folder.name, name)
+        write_record(path, responses, garble_line)
+        return path
+
     def test_record_of_four_codes(self):
-        print("test: the script on tests/cases/gain_ac_codes.dat", file=sys.stderr)
-        done = run(os.path.join(CASES, "gain_ac_codes.dat"))
+        print("test: the script on a record of four codes with known shifts", file=sys.stderr)
+        done = run(self.record("gain_ac_codes.dat", self.responses))
         self.assertEqual(done.returncode, 0, done.stderr)
         values = figures(done.stdout)
         self.assertAlmostEqual(values["pole_mhz_code0"], 9.0, delta=1e-4)
@@ -126,19 +154,19 @@ class Script(unittest.TestCase):
 
     def test_missing_record_fails(self):
         print("test: a missing record", file=sys.stderr)
-        done = run(os.path.join(CASES, "no_such_gain_ac.dat"))
+        done = run(os.path.join(self.folder.name, "no_such_gain_ac.dat"))
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 
     def test_garbled_record_fails(self):
         print("test: a record with a line that is not numbers", file=sys.stderr)
-        done = run(os.path.join(CASES, "gain_ac_garbled.dat"))
+        done = run(self.record("gain_ac_garbled.dat", self.responses, garble_line=4))
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 
     def test_record_of_three_codes_fails(self):
         print("test: a record of three codes", file=sys.stderr)
-        done = run(os.path.join(CASES, "gain_ac_three_codes.dat"))
+        done = run(self.record("gain_ac_three_codes.dat", self.responses[:3]))
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 
