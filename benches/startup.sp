@@ -29,15 +29,16 @@ cadcn outn 0 0.5p
 
 .control
 set num_threads=1
-save vdd release xdut.vcm xdut.xfront.xtt.ap xdut.xfront.xtt.an xdut.ttp xdut.ttn xdut.xsc.v1p xdut.xsc.v1n xdut.scp xdut.scn xdut.ibias_doc
+save vdd release xdut.vcm xdut.xfront.xtt.ap xdut.xfront.xtt.an xdut.ttp xdut.ttn xdut.xsc.v1p xdut.xsc.v1n xdut.scp xdut.scn xdut.ibias_doc xdut.xfront.xdoc.intp xdut.xfront.xdoc.intn
 tran 1n 3.5u
 
-* Write the supply, the four amplifier output common modes, then the canceller's bias node
+* Write the supply, the four amplifier output common modes, then the canceller's bias node and integrator common mode
 let opamp_a = (v(xdut.xfront.xtt.ap) + v(xdut.xfront.xtt.an)) / 2
 let opamp_b = (v(xdut.ttp) + v(xdut.ttn)) / 2
 let ota_1 = (v(xdut.xsc.v1p) + v(xdut.xsc.v1n)) / 2
 let ota_2 = (v(xdut.scp) + v(xdut.scn)) / 2
-wrdata startup.dat v(vdd) opamp_a opamp_b ota_1 ota_2 v(xdut.ibias_doc)
+let integrator = (v(xdut.xfront.xdoc.intp) + v(xdut.xfront.xdoc.intn)) / 2
+wrdata startup.dat v(vdd) opamp_a opamp_b ota_1 ota_2 v(xdut.ibias_doc) integrator
 
 * Read vcm against vdd/2 from 1.1 us, once the supply is up, until reset is released
 let release_time = v(release)[0]

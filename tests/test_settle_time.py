@@ -64,6 +64,33 @@ class KnownAnswer(unittest.TestCase):
         found = settle_time.settle_time(time, vdd, signals + 0.3, 0, PERIOD)
         self.assertAlmostEqual(found, expected(100e-9), delta=2 * PERIOD)
 
+    def test_drift_at_the_end_is_refused(self):
+        print("test: a bias node still moving at the end has no final value", file=sys.stderr)
+        time, vdd, signals = ramp_record([100e-9])
+        for slope in (20e3, -20e3):
+            moving = signals + 0.3 + slope * time
+            with self.assertRaises(settle_time.RecordError):
+                settle_time.settle_time(time, vdd, moving, 0, PERIOD, drift=10e3)
+
+    def test_slow_drift_is_accepted(self):
+        print("test: a bias node moving at half the allowed slope", file=sys.stderr)
+        time, vdd, signals = ramp_record([100e-9])
+        found = settle_time.settle_time(time, vdd, signals + 0.3 + 5e3 * time, 0, PERIOD, drift=10e3)
+        self.assertLess(found, expected(100e-9) + 3 * PERIOD)
+
+    def test_slow_tail_is_refused(self):
+        print("test: a tail of 1.5 us, 40 mV from its end at 4 us, is caught by its slope", file=sys.stderr)
+        time, vdd, _ = ramp_record([100e-9])
+        tail = 0.9 - 0.4 * np.exp(-np.clip(time - 1e-6, 0, None) / 1.5e-6)
+        with self.assertRaises(settle_time.RecordError):
+            settle_time.settle_time(time, vdd, tail[None, :], 0, PERIOD, drift=10e3)
+
+    def test_drift_spares_the_common_modes(self):
+        print("test: the drift limit applies only to signals held to their own final value", file=sys.stderr)
+        time, vdd, signals = ramp_record([100e-9])
+        found = settle_time.settle_time(time, vdd, signals + 2e3 * time, 1, PERIOD, drift=1e3)
+        self.assertAlmostEqual(found, expected(100e-9), delta=3 * PERIOD)
+
 
 class Records(unittest.TestCase):
     def run_script(self, text, half="1"):
@@ -82,6 +109,22 @@ class Records(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         value = float(done.stdout.split("=")[1])
         self.assertAlmostEqual(value, expected(200e-9) * 1e6, delta=0.03)
+
+    def test_drift_through_the_command_line(self):
+        print("test: the drift limit from the command line, in mV/us", file=sys.stderr)
+        time, vdd, signals = ramp_record([200e-9])
+        moving = signals[0] + 20e3 * time
+        text = "".join(f"{t:.6e} {v:.6e} {t:.6e} {s:.6e}\n" for t, v, s in zip(time, vdd, moving))
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "startup.dat")
+            with open(path, "w") as handle:
+                handle.write(text)
+            refused = subprocess.run([sys.executable, SCRIPT, path, "--half", "0", "--drift", "10"], capture_output=True, text=True)
+            accepted = subprocess.run([sys.executable, SCRIPT, path, "--half", "0", "--drift", "40"], capture_output=True, text=True)
+        self.assertNotEqual(refused.returncode, 0)
+        self.assertIn("still moves", refused.stderr)
+        self.assertEqual(refused.stdout, "")
+        self.assertEqual(accepted.returncode, 0, accepted.stderr)
 
     def test_missing_record_fails(self):
         print("test: a missing record", file=sys.stderr)
