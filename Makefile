@@ -152,7 +152,7 @@ $(RUNS)/doc_mismatch.txt: benches/doc_offset.sp design/offset_canceller.sp desig
 # Short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_lowrc_lv,ss_lowrc_hv,ff_highrc_lv,ff_highrc_hv
 crossings: rtl extract
-	-CONFIG=crossings.toml $(RECORD) crossings "doc opamp_loop ota_loop ota_settle switch_ron" $(CROSSINGS) -j 5 --out $(BUILD)/crossings
+	-CONFIG=crossings.toml $(RECORD) crossings "doc opamp_loop ota_loop ota_settle switch_ron offset_powerup bias_buffers" $(CROSSINGS) -j 5 --out $(BUILD)/crossings
 
 # Datasheet curves from the last signoff run (make test) and the recorded response run
 datasheet: $(BUILD)/gds/sc_biquad.gds

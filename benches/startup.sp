@@ -30,7 +30,7 @@ cadcn outn 0 0.5p
 .control
 set num_threads=1
 save vdd release xdut.vcm xdut.xfront.xtt.ap xdut.xfront.xtt.an xdut.ttp xdut.ttn xdut.xsc.v1p xdut.xsc.v1n xdut.scp xdut.scn xdut.ibias_doc xdut.xfront.xdoc.intp xdut.xfront.xdoc.intn
-tran 1n 3.5u
+tran 1n 4.5u
 
 * Write the supply, the four amplifier output common modes, then the canceller's bias node and integrator common mode
 let opamp_a = (v(xdut.xfront.xtt.ap) + v(xdut.xfront.xtt.an)) / 2

@@ -22,18 +22,72 @@ XMB2 pcancel ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 
 XMPB1 pcancel pcancel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS mirror unit, same width as the cancel units
 
 * reference for the integrator's 0.6 uA sources and sinks
-XMB3 pload ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA for the integrator sources
-XMPB2 pload pload pload_1 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode stack equal to XM3
-XMPB3 pload_1 pload pload_2 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode stack
-XMPB4 pload_2 pload vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode stack
-XMPB5 nsink pload pcopy_1 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of XM3 feeding the sink diode
+* pref and nref carry only their own diodes, which settle in 0.2 to 0.3 us. Buffers copy them onto pload and nsink,
+* whose 7 and 3 pF a 0.6 uA diode would take over 10 us to charge at power-up.
+XMB3 pref ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA for the integrator sources
+XMPB2 pref pref pload_1 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode stack equal to XM3
+XMPB3 pload_1 pref pload_2 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode stack
+XMPB4 pload_2 pref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode stack
+XMPB5 nref pload pcopy_1 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of XM3 feeding the sink diode
 XMPB6 pcopy_1 pload pcopy_2 vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy stack
 XMPB7 pcopy_2 pload vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy stack
-XMNB1 nsink nsink nsink_1 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack equal to XM5
-XMNB2 nsink_1 nsink nsink_2 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
-XMNB3 nsink_2 nsink nsink_3 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
-XMNB4 nsink_3 nsink nsink_4 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
-XMNB5 nsink_4 nsink vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
+XMNB1 nref nref nsink_1 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack equal to XM5
+XMNB2 nsink_1 nref nsink_2 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
+XMNB3 nsink_2 nref nsink_3 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
+XMNB4 nsink_3 nref nsink_4 vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
+XMNB5 nsink_4 nref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode stack
+
+* bias the LVT sources of the buffer, the replica and the lift
+XMSD1 sbias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA
+XMSD2 sbias sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ LVT, so the sources work from about 0.8 V of supply
+
+* follow pref onto the source gates
+XMPT1 ptail sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 units, 20 uA
+XMPT2 ptail sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail unit
+XMPT3 ptail sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail unit
+XMPT4 ptail sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail unit
+XMPA pmir pref ptail vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ LVT in weak inversion, pload is 0.26 V at ss_cold
+XMPB pload pload ptail vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ matches XMPA
+XMPM1 pmir pmir vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, so the Vds difference gives under 6 mV of offset
+XMPM2 pload pmir vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches XMPM1
+
+* follow nref onto the sink gates
+XMNT1 ntail ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 units, 20 uA
+XMNT2 ntail ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit
+XMNT3 ntail ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit
+XMNT4 ntail ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit
+XMNA nmir nref ntail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ small, its gate loads nref
+XMNB nsink nsink ntail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ matches XMNA
+XMNM1 nmir nmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ LVT, long, nsink is 0.55 V below vdd at ss_cold
+XMNM2 nsink nmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches XMNM1
+
+* preset pref from a short replica of its diode while rst is high
+XMRP1 prep_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 units, 20 uA
+XMRP2 prep_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sink unit
+XMRP3 prep_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sink unit
+XMRP4 prep_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sink unit
+XMRP0 prep rst prep_s vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ no current with rst low
+XRP1 prep prep prep_1 vdd sky130_fd_pr__pfet_01v8 W=32 L=1.6 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ current per square of XMPB2 to XMPB4, within 15 mV of pref over the corners
+XRP2 prep_1 prep prep_2 vdd sky130_fd_pr__pfet_01v8 W=32 L=1.6 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRP3 prep_2 prep vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1.6 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSRP prep rst pref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pref sits below 0.72 V
+
+* preset nref from a short replica of its diode while rst is high
+XMRN1 nrep_s sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 units, 20 uA
+XMRN2 nrep_s sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ source unit
+XMRN3 nrep_s sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ source unit
+XMRN4 nrep_s sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ source unit
+XMRN0 nrep rst_b nrep_s vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ no current with rst low
+XRN1 nrep nrep nrep_1 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ current per square of XMNB1 to XMNB5, within 30 mV of nref over the corners
+XRN2 nrep_1 nrep nrep_2 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN3 nrep_2 nrep nrep_3 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN4 nrep_3 nrep nrep_4 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN5 nrep_4 nrep vss vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSRN nrep rst_b nref vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS, since nref sits near 1.07 V
+
+* turn the NMOS stacks on while the supply ramps
+XMWN1 nsink rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, the buffer and the replica override it; the 100 um stacks settle slowly from off
+XMWN2 nref rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reference for the level-shift follower
 XMB4 pfollow ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.3 uA
@@ -115,6 +169,14 @@ XSD2 outn en vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29
 XSR1 intp rst_b intn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the nodes sit 0.25 V above mid-supply, where an NMOS alone is weak
 XSR2 intp rst intn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS half of the reset gate
 
+* lift the integrator to its common mode while rst is high
+XMLP1 liftp sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 0.6 uA, doubles the integrator's charging current
+XMLP2 intp rst_b liftp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so it leaks little into intp
+XMLN1 liftn sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMLP1
+XMLN2 intn rst_b liftn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMLP2
+XSC1 sensep rst cgp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ returns the lift current past R1
+XSC2 sensen rst cgn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSC1
+
 * track the integrator on the normal-mode capacitors during preamble
 XMH1 holdmirp intp holdtailp vss sky130_fd_pr__nfet_01v8 W=44 L=2 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74  $ 88 um2 pair, 0.9 mV hold offset sigma at the biquad output
 XMH2 holdp holdp holdtailp vss sky130_fd_pr__nfet_01v8 W=44 L=2 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74  $ matches XMH1
@@ -130,6 +192,20 @@ XMH9 holdn holdmirn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=18 nf=4 ad=6.96 a
 XMH10A holdtailn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMH5A
 XMH10B holdtailn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit
 XMH10C holdtailn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit
+
+* speed the hold buffers up while rst is high, so the normal-mode capacitors are charged by the end of the first preamble
+XMHBP0 holdtailp rst hboostp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ adds 25 uA to the 15 uA tail
+XMHBP1 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBP2 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBP3 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBP4 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBP5 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBN0 holdtailn rst hboostn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHBN1 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBN2 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBN3 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBN4 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHBN5 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch the normal-mode capacitors between the hold buffers and the integrating nodes
 XSA1 intp preamble normp vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 1.5 kohm, 28 ns with 19 pF

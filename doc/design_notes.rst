@@ -493,6 +493,50 @@ PTAT bias
    0.77 MHz against 0.60 to 0.68 MHz with a current mirrored from iref.
    ibias_doc is mirrored from iref and the PTAT generator was removed.
 
+Canceller not ready after a power-on reset
+   After a 1 us supply ramp and rst held until 0.5 us after vdd reached
+   90%, the first 96-cycle preamble left 39.2, 39.5 and 39.2 mV at the
+   Tow-Thomas output at tt, ss_cold and ff_hot (bench offset_powerup), and
+   the integrator's common mode still moved 46 mV/us at the end of bench
+   startup at tt. pload and nsink, the gates of twelve PMOS of L=12 and
+   fifteen NMOS of L=20 (about 10 and 5 pF), were pulled from the rails
+   only by the 0.6 uA of their diodes and took 10 to 15 us, and the 19 pF
+   normal-mode capacitors started from 0 V. The first startup bench missed
+   it because it watched ibias_doc, which follows iref at once, and every
+   offset bench starts from an operating point.
+
+   Three fixes were tried on a copy of the front end with the bias block,
+   ramped as in bench startup (scratch runs, not kept, schematic).
+
+   1. Amplifiers that drove pload and nsink from their diodes' drains while
+      rst or preamble was high. The stacks of 36 and 100 um have transit
+      times of 0.2 to 0.6 us, so the loops rang at about 1 MHz and left
+      nsink 100 mV off at the end of the preamble.
+   2. Short replicas of the two diodes that preset pload and nsink while rst
+      was high. They landed within 3 to 57 mV, but the stacks had been on
+      for only 0.3 to 0.5 us when rst fell and were still settling, so nsink
+      fell 40 mV at ss_cold and the integrator common mode stayed 60 to
+      130 mV high for a microsecond.
+   3. The fix kept. The reference diodes now drive only their own gates
+      (pref and nref) and settle in 0.2 to 0.3 us, and two unity-gain
+      buffers copy them onto pload and nsink at all times. While rst is
+      high, replicas preset pref and nref, weak pull-ups turn the sink stacks
+      on as the supply ramps, 0.6 uA lifts each integrating node (with
+      switches across the sense resistors returning that current), and
+      25 uA more tail lets the hold buffers charge the normal-mode
+      capacitors before the first preamble ends.
+
+   Without the lift or the hold-buffer boost the offset after the first
+   preamble was 12 to 31 mV. The buffers' systematic offsets are 2 to 5 mV,
+   1 to 3% of the 0.6 uA and common to both sides, and they add about
+   0.08 mW (channel at tt, 12.81 mW). The integrator common mode comes
+   within 50 mV of its final value 0.62, 1.74 and 0.57 us after vdd reaches
+   90% at tt, ss_cold and ff_hot, and the offset after the first preamble
+   is -1.52, -0.01 and -0.86 mV (scratch runs of benches startup and
+   offset_powerup, SC core extracted in startup). ss_cold is the tight
+   corner, because ibias_doc arrives only at about 0.9 us there and the
+   sink stacks then need about a microsecond to settle.
+
 Offset yield
 ------------
 
@@ -1138,6 +1182,23 @@ Start-up read the switching glitches
    The first startup bench found OTA 1's common mode outside the 50 mV band
    at 3.5 us, on the glitches at each clock edge. The settling script now
    averages each common mode over whole clock periods.
+
+A final value read from a record that was still moving
+   The startup figure takes each bias node's target from the end of its own
+   record. On the canceller before its start-up fix, the integrator common
+   mode was still 0.4 V from its final value at 3.5 us yet moved only
+   46 mV/us, so a settling time read against its last value would have
+   passed. The script now refuses a signal held to its own final value that
+   moves faster than 10 mV/us over the last 0.5 us, and the record is
+   4.5 us long so that the mended canceller is still at ss_cold (it moved
+   33 mV/us at 3.5 us, 3 mV from its final value).
+
+The power-up offset run turned time back under d_cosim
+   With the sequencer's outputs 10 ps after the clock edge, ngspice rejected
+   the step that held both the edge and the first switch-over of the front
+   end and went back in time, which the Icarus shim refuses. In bench
+   offset_powerup the outputs move 1 ns after the edge, a plausible
+   clock-to-output delay of the flops.
 
 ngspice control language
    In .control, ``>`` redirects output to a file, so a comparison wrote a

@@ -166,9 +166,13 @@ Cases from the second review
    * - The canceller's PTAT bias can stay off at power-up.
      - Serious
      - The canceller is biased from iref, which holds its corner better than
-       a PTAT current here; no self-biased loop remains in the bias path. The
-       startup bench also waits for the canceller's bias node.
-     - Row startup
+       a PTAT current here; no self-biased loop remains in the bias path.
+       Its reference diodes are preset from replicas while rst is high and
+       buffered onto the current sources, so the integrator common mode
+       settles within 0.62 to 1.74 us of vdd reaching 90%, and the first
+       preamble after a power-on reset leaves -1.52 to -0.01 mV.
+     - Rows startup (which waits for ibias_doc and the integrator common
+       mode), offset_powerup, bias_buffer_pm
    * - Acquisition and switch-over never run at the slow and fast corners.
      - Serious
      - A whole-channel run with 10 mV at the input goes through reset,

@@ -174,7 +174,7 @@ last on each.
 | opamp_two_stage | inp inn outp outn vcm ibias | Miller two-stage op-amp, NMOS LVT input pair, continuous-time CMFB |
 | towthomas_biquad | inp inn outp outn vcm ibias_a ibias_b dinp dinn gain1 gain0 | two op-amps, res_high_po and MIM; dinp, dinn are op-amp A's virtual grounds |
 | input_segments | inp inn outp outn gain1 gain0 | the biquad's input resistor as eight 12 kohm segments a side with seven dummies, LVT switches in their own wells and a static decoder; gain[1:0] of 0, 1, 2, 3 gives 12, 6, 0 and -6 dB |
-| offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair |
+| offset_canceller | sensep sensen injp injn preamble en rst ibias vcm | resistive V-to-I, subthreshold common-gate stage, switched MOS and MIM integrating capacitance, hand-off buffers, switchable output pair, bias diodes buffered onto the current sources, and the start-up presets that act while rst is high |
 | ota_folded_cascode | inp inn outp outn cmfbp cmfbn ibias | gain-boosted folded cascode with its two boosters; cmfbp is the CMFB control input, cmfbn the bias it refers to |
 | sc_cmfb | outp outn cmfbp cmfbn vcm p1 p2 p1b p2b | switched-capacitor CMFB of one OTA |
 | sc_biquad | inp inn outp outn p1 p2 p1b p2b p1eb p2eb rst vcm vcmi ibias_1 ibias_2 | two OTAs with fixed output capacitors of 16 and 10 units per side, OTA 1's dummy pair of 5 units per side (on its virtual grounds on p2, floating on p1), their SC CMFBs, switches, capacitors of 50 fF units and reset switches; drawn |

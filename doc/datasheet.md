@@ -52,8 +52,12 @@ Hold rst high for at least 100 ns after the supply and clk are up, and for
 0.5 us after vdd reaches 90% when rst comes from a power-on reset. While rst
 is high p1 is held, so the track-and-hold tracks, the SC integrators are
 reset, and the DOC's integrating capacitance is shorted, so the canceller
-starts from zero offset. Every amplifier's output common mode is within 50 mV of its
-target within 2 us of the supply reaching 90%.
+starts from zero offset. The DOC also presets its bias, lifts its integrator
+to its common mode and charges its normal-mode capacitors while rst is high,
+so the first preamble after a power-on reset acquires the offset as any
+later one does. Every amplifier's output common mode, and the DOC
+integrator's, is within 50 mV of its target within 2 us of the supply
+reaching 90% (1.74 us at the slowest corner, ss_cold).
 
 Keep doc_en high in operation. The DOC removes the offset of the front end
 at the Tow-Thomas output. In normal mode its corner is about 11 kHz. After
