@@ -169,13 +169,20 @@ XSD2 outn en vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29
 XSR1 intp rst_b intn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the nodes sit 0.25 V above mid-supply, where an NMOS alone is weak
 XSR2 intp rst intn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS half of the reset gate
 
-* lift the integrator to its common mode while rst is high
+* lift the integrator to its common mode while rst and preamble are high
+* A reset in normal mode leaves the lift off, so the integrator's operating point there is its own.
+XNL1 lift_b rst lift_n vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives only switch gates
+XNL2 lift_n preamble vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives only switch gates
+XNL3 lift_b rst vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only switch gates
+XNL4 lift_b preamble vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only switch gates
+XNL5 lift lift_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives only switch gates
+XNL6 lift lift_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives only switch gates
 XMLP1 liftp sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 0.6 uA, doubles the integrator's charging current
-XMLP2 intp rst_b liftp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so it leaks little into intp
+XMLP2 intp lift_b liftp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so it leaks little into intp
 XMLN1 liftn sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMLP1
-XMLN2 intn rst_b liftn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMLP2
-XSC1 sensep rst cgp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ returns the lift current past R1
-XSC2 sensen rst cgn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSC1
+XMLN2 intn lift_b liftn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMLP2
+XSC1 sensep lift cgp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ returns the lift current past R1
+XSC2 sensen lift cgn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XSC1
 
 * track the integrator on the normal-mode capacitors during preamble
 XMH1 holdmirp intp holdtailp vss sky130_fd_pr__nfet_01v8 W=44 L=2 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74  $ 88 um2 pair, 0.9 mV hold offset sigma at the biquad output
@@ -193,14 +200,14 @@ XMH10A holdtailn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1
 XMH10B holdtailn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit
 XMH10C holdtailn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit
 
-* speed the hold buffers up while rst is high, so the normal-mode capacitors are charged by the end of the first preamble
-XMHBP0 holdtailp rst hboostp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ adds 25 uA to the 15 uA tail
+* speed the hold buffers up while rst and preamble are high, so the normal-mode capacitors are charged by the end of the first preamble
+XMHBP0 holdtailp lift hboostp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ adds 25 uA to the 15 uA tail
 XMHBP1 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHBP2 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHBP3 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHBP4 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHBP5 hboostp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHBN0 holdtailn rst hboostn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHBN0 holdtailn lift hboostn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHBN1 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHBN2 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHBN3 hboostn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

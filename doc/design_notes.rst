@@ -527,7 +527,14 @@ Canceller not ready after a power-on reset
       capacitors before the first preamble ends.
 
    Without the lift or the hold-buffer boost the offset after the first
-   preamble was 12 to 31 mV. The buffers' systematic offsets are 2 to 5 mV,
+   preamble was 12 to 31 mV. The lift, the switches across the sense
+   resistors and the boost act only while rst and preamble are both high,
+   as after a power-on reset. In the first CI run they also acted during
+   the 100 ns reset of the channel and linearity benches, which stay in
+   normal mode, and left the integrator's common mode about 60 mV high on
+   its 19 pF for the whole record; in-band IM3 at tt read -59.1 dBc against
+   -64.8 dBc before (CI run of e77c066). Gated, it reads -63.9 dBc (scratch
+   run of bench linearity at tt). The buffers' systematic offsets are 2 to 5 mV,
    1 to 3% of the 0.6 uA and common to both sides, and they add about
    0.08 mW (channel at tt, 12.81 mW). The integrator common mode comes
    within 50 mV of its final value 0.62, 1.74 and 0.57 us after vdd reaches
@@ -539,6 +546,17 @@ Canceller not ready after a power-on reset
 
 Offset yield
 ------------
+
+The yield samples moved with the canceller's new devices
+   In the CI run of e77c066 the yield stayed at 30 of 30, but the sigma
+   rose from 4.7 to 6.4 mV and sample 1 moved from -3.1 to -8.8 mV. Every
+   device draws its mismatch from one sequence in netlist order, so devices
+   added to the canceller change every later draw and give new samples. On
+   the canceller before its start-up fix, 60 unconnected dummy transistors
+   at the top of the canceller moved samples 1 and 2 from -3.1 and -3.9 mV
+   to -6.2 and 4.1 mV (scratch runs at tt and 1.62 V). The new devices sit
+   off the differential path in normal mode, or drive pload and nsink,
+   which are common to both sides.
 
 Yield sample 26 at -17.7 mV, from the input pair of OTA 1
    The offset yield holds at 29 of 30 because sample 26 gives -17.7 mV,
