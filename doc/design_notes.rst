@@ -536,11 +536,12 @@ Canceller not ready after a power-on reset
    -64.8 dBc before (CI run of e77c066). Gated, it reads -63.9 dBc (scratch
    run of bench linearity at tt). The buffers' systematic offsets are 2 to 5 mV,
    1 to 3% of the 0.6 uA and common to both sides, and they add about
-   0.08 mW (channel at tt, 12.81 mW). The integrator common mode comes
-   within 50 mV of its final value 0.62, 1.74 and 0.57 us after vdd reaches
-   90% at tt, ss_cold and ff_hot, and the offset after the first preamble
-   is -1.52, -0.01 and -0.86 mV (scratch runs of benches startup and
-   offset_powerup, SC core extracted in startup). ss_cold is the tight
+   0.08 mW (12.80 mW at tt). Bench startup settles in 0.61, 1.74 and
+   0.57 us at tt, ss_cold and ff_hot, now waiting for the integrator, and
+   the offset after the first preamble is -1.51, -0.03 and -0.84 mV (CI run
+   of a95f026, SC core extracted in startup). At the crossings the offset
+   is -1.90 to -0.66 mV (recorded run crossings), and startup gives 0.59 us
+   at ss_cold_hv and 1.51 us at ss_lowrc_lv (scratch runs). ss_cold is the tight
    corner, because ibias_doc arrives only at about 0.9 us there and the
    sink stacks then need about a microsecond to settle.
 
@@ -548,15 +549,22 @@ Offset yield
 ------------
 
 The yield samples moved with the canceller's new devices
-   In the CI run of e77c066 the yield stayed at 30 of 30, but the sigma
-   rose from 4.7 to 6.4 mV and sample 1 moved from -3.1 to -8.8 mV. Every
-   device draws its mismatch from one sequence in netlist order, so devices
-   added to the canceller change every later draw and give new samples. On
-   the canceller before its start-up fix, 60 unconnected dummy transistors
-   at the top of the canceller moved samples 1 and 2 from -3.1 and -3.9 mV
-   to -6.2 and 4.1 mV (scratch runs at tt and 1.62 V). The new devices sit
-   off the differential path in normal mode, or drive pload and nsink,
-   which are common to both sides.
+   Every device draws its mismatch from one sequence in netlist order, so
+   the devices added to the canceller change every later draw and give new
+   samples. In the CI run of a95f026 the yield is 29 of 30 with a sigma of
+   6.5 mV, against 30 of 30 and 4.7 mV before; sample 5 gives -16.1 mV.
+   The canceller before its start-up fix, with 60 unconnected dummies at
+   its top, gave 30 of 30 and 5.1 mV on its own new draws. To compare on
+   the same draws, samples 1 to 6 were rerun with the new devices kept in
+   the netlist but tied off and the old bias connections restored: they
+   gave -1.24, -0.06, -9.09, 4.09, -15.28 and 1.92 mV, against -1.58, 0.09,
+   -9.87, 4.48, -16.06 and 2.71 mV in CI. With only the integrator lift,
+   its sense-resistor switches and the hold-buffer boost tied off, they gave
+   within 0.2 mV of the old circuit. Those three, which act while rst and
+   preamble are both high, so leave about 0.4 to 0.8 mV more offset, about
+   5% of it: the bench's preamble begins with the integrator's common mode
+   still returning from the lift. The rest of the rise in sigma, and sample
+   5, come with the new draws (scratch runs at tt and 1.62 V, not kept).
 
 Yield sample 26 at -17.7 mV, from the input pair of OTA 1
    The offset yield holds at 29 of 30 because sample 26 gives -17.7 mV,
@@ -1479,6 +1487,18 @@ sample (11,303 CPU-s for the 30 against 4,010), so ``.ci/run`` took 34
 minutes 48 seconds. signoff runs with one job a core again, and the run stays
 over the plan's 30 minutes (open item ci_time): 35 minutes 9 seconds on
 f804bd7, with the same benches on a machine that ran about 10% slower.
+
+The canceller's start-up fix took ``.ci/run`` to 56 minutes 4 seconds on
+e77c066 (spec 2,188 s, faults 1,016 s) and 50 minutes 57 seconds and 277
+CPU-minutes on a95f026 (spec 2,031 s, faults 870 s). Two yield samples of
+the canceller before the fix, run beside the same two of a95f026 on that
+machine, took 204 and 216 s against 234 and 250 s, while the CI run of
+15302a2 took 134 s a sample on average. So the machine ran about 1.8 times
+slower, and the 311 extra circuit equations of the canceller's start-up
+circuits cost about 15% of every whole-channel run. The startup bench's
+4.5 us record and bench offset_powerup (118 CPU-s) add the rest. Merging the
+start-up circuits' current-source units into single devices would save
+about 20 of its 64 devices; it was not tried.
 
 The CI run of commit 0dfdb81 took 24 minutes 15 seconds of wall time on
 8 cores (the signoff spec check 946 s, its faults 407 s); its CPU time was

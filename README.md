@@ -25,7 +25,7 @@ and a narrow one in normal mode.
 ## Results
 
 Every figure below comes from the CI run of 24 December 2026 on commit
-ea260b5 (`signoff run signoff/hybrid_filter.toml` and `signoff run
+a95f026 (`signoff run signoff/hybrid_filter.toml` and `signoff run
 signoff/sc_biquad.toml`, as `make test` makes them). The view is transistors
 throughout, but for the group delay and the model's cutoff figures, which come
 from the model. The SC biquad core is simulated from its extracted layout
@@ -44,18 +44,20 @@ names another code.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | View of the core |
 |---|---|---|---|---|---|---|
-| Cutoff (-3 dB below the 1 MHz gain) | 3.96 to 5.04 MHz | 4.461 MHz | 4.312 MHz | 4.526 MHz | channel | extracted |
-| Rejection at 11 MHz | 32 dB or more | 44.7 dB | 49.4 dB | 43.6 dB | channel | extracted |
+| Cutoff (-3 dB below the 1 MHz gain) | 3.96 to 5.04 MHz | 4.461 MHz | 4.312 MHz | 4.525 MHz | channel | extracted |
+| Rejection at 11 MHz | 32 dB or more | 44.6 dB | 49.4 dB | 43.6 dB | channel | extracted |
 | SC biquad alone, 1 MHz over 11 MHz | 32 dB or more | 40.6 dB | 42.0 dB | 42.2 dB | sc_tones | extracted |
 | Gain at 1 MHz | 11.5 to 12.5 dB at tt, 11 to 13 dB | 12.03 dB | 12.03 dB | 12.09 dB | channel | extracted |
-| Power | 14 mW at tt | 12.72 mW | | | channel | extracted |
-| In-band IM3 at 1 V peak-to-peak differential out | -50 dBc at tt | -64.8 dBc | | | linearity | extracted |
-| Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 30 of 30 (sigma 4.7 mV) | | | offset | extracted |
-| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.53 mV | -0.01 mV | -1.39 mV | offset_sequencer | extracted |
+| Power | 14 mW at tt | 12.80 mW | | | channel | extracted |
+| In-band IM3 at 1 V peak-to-peak differential out | -50 dBc at tt | -63.9 dBc | | | linearity | extracted |
+| Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 29 of 30 (sigma 6.5 mV) | | | offset | extracted |
+| Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.48 mV | 0.42 mV | -1.81 mV | offset_sequencer | extracted |
+| Offset at the Tow-Thomas output after a power-on reset and the first preamble, 10 mV at the input | 15 mV | -1.51 mV | -0.03 mV | -0.84 mV | offset_powerup | none |
 | DOC corner, normal mode | 20 kHz or less | 11.5 kHz | 11.0 kHz | 11.9 kHz | doc | none |
-| DOC corner, preamble mode | 0.5 MHz or more | 0.614 MHz | 0.593 MHz | 0.617 MHz | doc | none |
+| DOC corner, preamble mode | 0.5 MHz or more | 0.612 MHz | 0.591 MHz | 0.616 MHz | doc | none |
 | DOC peaking | 1 dB or less | 0.75 dB | 0.79 dB | 0.71 dB | doc | none |
-| DOC loop margin, sign checked | 45 deg or more | 72.1 deg | 75.0 deg | 70.4 deg | doc | none |
+| DOC loop margin, sign checked | 45 deg or more | 72.0 deg | 74.9 deg | 70.4 deg | doc | none |
+| DOC bias buffer margin, sign checked | 55 deg or more | 75.5 deg | 75.9 deg | 75.3 deg | bias_buffers | none |
 | Op-amp differential margin in place, every gain code | 55 deg or more | 63.0 deg | 62.9 deg | 57.6 deg | opamp_loop | none |
 | Op-amp CMFB margin | 45 deg or more | 65.3 deg | 73.8 deg | 57.9 deg | opamp_loop | none |
 | OTA margin, integrating phase | 55 deg or more | 63.6 deg | 65.7 deg | 60.4 deg | ota_loop | extracted OTA |
@@ -66,20 +68,20 @@ names another code.
 | OTA settling error in the clock generator's window | 0.1% or less | 0.20% | 2.13% | 0.52% | ota_settle | extracted (missed, open) |
 | Slowest fitted settling tail | 0.7 ns or less | 12.2 ns | 20.1 ns | 1.47 ns | ota_settle | extracted (missed, open) |
 | Clock non-overlap | 0.3 ns or more | 0.440 ns | 0.683 ns | 0.314 ns | ota_settle | extracted |
-| Start-up, 90% supply to common modes settled | 2 us or less | 0.56 us | 0.20 us | 0.56 us | startup | extracted |
+| Start-up, 90% supply to every amplifier common mode and the DOC integrator's settled | 2 us or less | 0.61 us | 1.74 us | 0.57 us | startup | extracted |
 | vcm from vdd/2 while reset is held | 10 mV or less | 0.22 mV | 4.93 mV | 0.02 mV | startup | extracted |
 | Input-referred noise at 1 MHz, .noise estimate of the continuous-time part | 20 nV/rtHz (stretch) | 23.7 | 24.0 | 23.8 | noise | none |
 | Group-delay variation, 0.3 to 4 MHz, normal mode (model) | 150 ns or less | 30.8 ns | 30.2 ns | 31.1 ns | model | extracted capacitors |
-| Model cutoff against the transistors' | 5% or less | 0.60% | 0.18% | 0.10% | model | extracted |
+| Model cutoff against the transistors' | 5% or less | 0.60% | 0.18% | 0.09% | model | extracted |
 | Gain step error against 6.02 dB a step, codes 1 to 3 | 0.2 dB or less | 0.004 dB | 0.005 dB | 0.003 dB | gain_ac | none |
 | Front end's fitted pole, f0 and Q at codes 1 to 3 against code 0 | 10%, 25%, 15% | +5.2%, -2.7%, -4.2% | +4.9%, -2.5%, -4.0% | +5.5%, -3.0%, -4.8% | gain_ac | none |
 | Segment switch on-resistance | 120 ohm or less | 30.8 ohm | 89.9 ohm | 20.4 ohm | segment_ron | none |
 | Cutoff over gain codes 0 to 3 (model) | 3.96 to 5.04 MHz | 4.435 to 4.450 MHz | 4.319 to 4.334 MHz | 4.521 to 4.534 MHz | model | extracted capacitors |
-| Rejection at 11 MHz over gain codes (transistors at code 0, moved by the model) | 32 dB or more | 44.6 dB | 49.4 dB | 43.6 dB | model | extracted |
+| Rejection at 11 MHz over gain codes (transistors at code 0, moved by the model) | 32 dB or more | 44.6 dB | 49.5 dB | 43.6 dB | model | extracted |
 | Group-delay variation over gain codes (model) | 150 ns or less | 31.2 ns | 30.8 ns | 31.4 ns | model | extracted capacitors |
 | Model cutoff against the transistors' at code 3 (-6 dB) | 5% or less at tt | 0.58% | | | model | extracted |
-| Output offset after a gain step from 0 to 12 dB with training lines | 15 mV | 11.97 mV | 11.62 mV | 10.46 mV | offset_gain_step | extracted |
-| Step at the switch-over to normal mode with training lines | 2 mV | 12.9 mV | 11.2 mV | 12.5 mV | offset_gain_step | extracted (missed, open) |
+| Output offset after a gain step from 0 to 12 dB with training lines | 15 mV | 11.91 mV | 11.78 mV | 10.48 mV | offset_gain_step | extracted |
+| Step at the switch-over to normal mode with training lines | 2 mV | 12.6 mV | 11.4 mV | 12.1 mV | offset_gain_step | extracted (missed, open) |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | logic |
 | Sequencer routing violations, worse of setup and hold slow and fast | 0, 0 ns or more | 0, 0.274 ns, 0.118 ns | | | sequencer_flow | routed sky130hd |
 
@@ -93,40 +95,42 @@ cases at three corners in `doc/runs/linearity.txt`.
 
 ### CPU time
 
-CPU time of each long bench in the CI run of 15302a2, which ran eight
+CPU time of each long bench in the CI run of a95f026, which ran eight
 simulations at once on the 8 cores of the machine of 24 December 2026
 (ngspice's total analysis time, one thread a run, over the corners or
-samples), unless the row names another run. The benches are those of
-31729bc, but for the model bench, which then ran its two transistor
-channels at tt one after the other.
+samples), unless the row names another run. That machine ran about 1.8
+times slower than the one of the CI run of 15302a2 (the canceller before
+its start-up fix took 204 to 216 s for a yield sample there, against 134 s
+on average in that run), and the canceller's start-up circuits add about
+15% to every whole-channel run (3,316 against 3,005 circuit equations;
+234 and 250 s against 204 and 216 s for the same two yield samples,
+scratch runs side by side).
 
 | Bench | Runs in `signoff run` | CPU time | Time points |
 |---|---|---|---|
 | channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`, commit 054dfc6) | |
 | channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`, commit 054dfc6) | |
-| linearity (3.2 us, two in-band tones) | 1 (tt) | 244 s | |
-| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 4,010 s in all | |
-| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 923 s in all | |
-| offset_gain_step (2.26 us, the sequencer's RTL in d_cosim) | 3 | 1,168 s in all, 379 to 399 s a corner | |
-| model (block runs, model, 2.45 us transistor channel beside them, and at tt a second one at code 3) | 3, and 3 more one after another under the fault doc_select | 172 to 193 s a transistor channel; 202 s of wall time at tt with both channels side by side (scratch run of 31729bc) | |
-| startup (3.5 us) | 3 | 623 s in all | |
-| ota_settle (two 0.55 us transients) | 3 | 277 s in all | |
+| linearity (3.2 us, two in-band tones) | 1 (tt) | 401 s | |
+| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 6,273 s in all | |
+| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 1,408 s in all | |
+| offset_gain_step (2.26 us, the sequencer's RTL in d_cosim) | 3 | 1,828 s in all | |
+| offset_powerup (3.3 us, front end and bias with the sequencer's RTL in d_cosim) | 3 | 118 s in all | |
+| model (block runs, model, 2.45 us transistor channel beside them, and at tt a second one at code 3) | 3, and 3 more one after another under the fault doc_select | 284 s for the channel at code 3 at tt; 172 to 193 s a transistor channel and 202 s of wall time at tt with both side by side in a scratch run of 31729bc | |
+| startup (4.5 us) | 3 | 1,318 s in all | |
+| ota_settle (two 0.55 us transients) | 3 | 314 s in all | |
 | sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 63 to 75 s (CI run of d266136) | 11,759 to 12,867 |
 | sequencer_flow (stock OpenROAD flow on two threads) | 1 | 79 s, 68 s of wall time (CI run of d266136) | |
 | sequencer (Icarus and Verilator) | 1, and 2 more under the faults count_short and gain_on_preamble | under 20 s, most of it Verilator's build | |
-| doc, ota_loop, opamp_loop, noise, gain_ac, segment_ron | 3 each | under 20 s each | |
+| doc, bias_buffers, ota_loop, opamp_loop, noise, gain_ac, segment_ron | 3 each | under 20 s each | |
 
-`.ci/run` took 32 minutes 58 seconds of wall time and 178 CPU-minutes on
-8 cores on 31729bc (the signoff spec check of hybrid_filter 1,281 s, its
-faults 580 s), and 35 minutes 9 seconds and 189 CPU-minutes on f804bd7 with
-the same benches (spec 1,380 s, faults 608 s; the machine ran about 10%
-slower, 4,397 against 4,010 CPU-s for the yield samples). Both are over the
-plan's 30 minutes (open item ci_time). The gain step
-added about 1,400 CPU-s to the spec check (the gain-step offset run at three
-corners and the transistor channel at -6 dB), and the fault doc_select, which
-signoff runs on one core, reruns the model bench at its three corners one
-after another. Earlier CI times, and the two-core run, are in the design
-notes (CI time).
+`.ci/run` took 50 minutes 57 seconds of wall time and 277 CPU-minutes on
+8 cores on a95f026 (the signoff spec check of hybrid_filter 2,031 s, its
+faults 870 s), against 35 minutes 9 seconds and 189 CPU-minutes on f804bd7
+(spec 1,380 s, faults 608 s). Most of the rise is the slower machine; the
+rest is the canceller's start-up circuits, the startup bench's longer
+record and bench offset_powerup. Every one of these is over the plan's
+30 minutes (open item ci_time). Earlier CI times, and the two-core run, are
+in the design notes (CI time).
 
 ## Running it
 

@@ -52,12 +52,16 @@ Hold rst high for at least 100 ns after the supply and clk are up, and for
 0.5 us after vdd reaches 90% when rst comes from a power-on reset. While rst
 is high p1 is held, so the track-and-hold tracks, the SC integrators are
 reset, and the DOC's integrating capacitance is shorted, so the canceller
-starts from zero offset. The DOC also presets its bias, lifts its integrator
-to its common mode and charges its normal-mode capacitors while rst is high,
-so the first preamble after a power-on reset acquires the offset as any
-later one does. Every amplifier's output common mode, and the DOC
+starts from zero offset. While rst is high the DOC also presets its bias,
+and while rst and preamble are both high (the mode sequencer holds preamble
+high during reset) it lifts its integrator to its common mode and charges
+its normal-mode capacitors, so the first preamble after a power-on reset
+acquires the offset as any later one does. Every amplifier's output common mode, and the DOC
 integrator's, is within 50 mV of its target within 2 us of the supply
-reaching 90% (1.74 us at the slowest corner, ss_cold).
+reaching 90% (0.61, 1.74 and 0.57 us at tt, ss_cold and ff_hot). With
+10 mV at the input, the first preamble after a power-on reset leaves -1.51,
+-0.03 and -0.84 mV at the Tow-Thomas output (benches startup and
+offset_powerup, CI run of a95f026).
 
 Keep doc_en high in operation. The DOC removes the offset of the front end
 at the Tow-Thomas output. In normal mode its corner is about 11 kHz. After
@@ -74,7 +78,7 @@ codes 1 to 3. The others go to a differential short, and as many dummy
 segments join the virtual ground, so the passive pole and op-amp A see the
 same resistance at every code. The canceller's loop does not depend on the
 code. The table gives the front end's gain at 1 MHz (the Tow-Thomas output,
-canceller off) from bench gain_ac of the CI run of commit ea260b5, on the
+canceller off) from bench gain_ac of the CI run of commit a95f026, on the
 schematic.
 
 | Code | Nominal | tt | ss_cold | ff_hot | Input-referred noise at 1 MHz, tt |
@@ -85,7 +89,7 @@ schematic.
 | 3 | -6 dB | -6.055 dB | -6.052 dB | -6.087 dB | 218 nV/rtHz |
 
 Each step is within 0.005 dB of 6.02 dB at every corner. The whole channel
-at code 3 gives -6.02 dB at 1 MHz, a cutoff of 4.476 MHz and 44.9 dB of
+at code 3 gives -6.02 dB at 1 MHz, a cutoff of 4.476 MHz and 44.7 dB of
 rejection at 11 MHz at tt (model bench, transistor channel with the core
 extracted, same CI run). The model's cutoff stays within 4.32 to 4.53 MHz and
 its group-delay variation under 31.4 ns over every code and corner. The
@@ -99,9 +103,9 @@ canceller acquires the offset at the new gain. In bench offset_gain_step the
 canceller first acquires at 0 dB with hold_cycles of 32, and a strobe then
 moves the code to 12 dB with a count of 96, with 10 mV at the input and
 12.5 mV training lines at 1.25, 2.5 and 3.75 MHz at the input while preamble
-is high. The output offset after the switch-over is 11.97, 11.62 and 10.46 mV
+is high. The output offset after the switch-over is 11.91, 11.78 and 10.48 mV
 at tt, ss_cold and ff_hot, inside 15 mV (same CI run, core extracted). Most
-of it is the step at the switch-over (12.9, 11.2 and 12.5 mV), the training
+of it is the step at the switch-over (12.6, 11.4 and 12.1 mV), the training
 lines' ripple that the canceller holds when preamble falls.
 
 ### Mode sequencer timing
@@ -136,7 +140,7 @@ a 5% derate).
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit ea260b5 (`signoff run
+Every figure comes from the CI run of commit a95f026 (`signoff run
 signoff/hybrid_filter.toml` and `signoff run signoff/sc_biquad.toml`, made by
 `make test` in `.ci/run`) at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low
@@ -149,28 +153,29 @@ the condition names another code.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Bench, view |
 |---|---|---|---|---|---|---|
-| Cutoff (-3 dB below the 1 MHz gain) | normal mode | 4.312 MHz | 4.461 MHz | 4.526 MHz | 3.96 to 5.04 MHz | channel, extracted core |
+| Cutoff (-3 dB below the 1 MHz gain) | normal mode | 4.312 MHz | 4.461 MHz | 4.525 MHz | 3.96 to 5.04 MHz | channel, extracted core |
 | Passband gain at 1 MHz | | 12.03 dB | 12.03 dB | 12.09 dB | 11.5 to 12.5 dB at tt, 11 to 13 dB | channel, extracted core |
-| Rejection at 11 MHz | relative to 1 MHz | 43.6 dB | 44.7 dB | 49.4 dB | 32 dB or more | channel, extracted core |
+| Rejection at 11 MHz | relative to 1 MHz | 43.6 dB | 44.6 dB | 49.4 dB | 32 dB or more | channel, extracted core |
 | SC biquad alone, 1 MHz over 11 MHz | two tones | 40.6 dB | 40.6 dB | 42.2 dB | 32 dB or more | sc_tones, extracted core |
-| Power | multitone record, clock phases included | | 12.72 mW | | 14 mW at tt | channel, extracted core |
-| In-band IM3 | two tones at 1 V peak-to-peak differential out | | -64.8 dBc | | -50 dBc at tt | linearity, extracted core |
+| Power | multitone record, clock phases included | | 12.80 mW | | 14 mW at tt | channel, extracted core |
+| In-band IM3 | two tones at 1 V peak-to-peak differential out | | -63.9 dBc | | -50 dBc at tt | linearity, extracted core |
 | Group-delay variation, 0.3 to 4 MHz | normal mode | 30.2 ns | 30.8 ns | 31.1 ns | 150 ns | model |
-| Model cutoff error against the transistors | same corner | 0.10% | 0.60% | 0.60% | 5% | model and channel |
+| Model cutoff error against the transistors | same corner | 0.09% | 0.60% | 0.60% | 5% | model and channel |
 | Gain step error | codes 1 to 3 against 6.02 dB a step | | 0.004 dB | 0.005 dB | 0.2 dB | gain_ac, schematic |
 | Cutoff over gain codes | codes 0 to 3, model | 4.319 MHz | 4.435 to 4.450 MHz | 4.534 MHz | 3.96 to 5.04 MHz | model |
-| Rejection at 11 MHz over gain codes | transistors at code 0, moved by the model | 43.6 dB | 44.6 dB | 49.4 dB | 32 dB or more | model and channel |
+| Rejection at 11 MHz over gain codes | transistors at code 0, moved by the model | 43.6 dB | 44.6 dB | 49.5 dB | 32 dB or more | model and channel |
 | Group-delay variation over gain codes | codes 0 to 3, model | 30.8 ns | 31.2 ns | 31.4 ns | 150 ns | model |
 | Model cutoff error at -6 dB | code 3, tt | | 0.58% | | 5% | model and channel |
-| Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 30 of 30 | | 29 of 30 | offset, extracted core |
-| Output offset sigma | 30 samples at tt and 1.62 V | | 4.7 mV | | reported | offset, extracted core |
-| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.39 mV | -0.53 mV | -0.01 mV | 15 mV | offset_sequencer, extracted core |
-| Output offset after a gain step | 0 to 12 dB, 10 mV at the input, training lines, sequencer RTL | 10.46 mV | 11.97 mV | 11.97 mV | 15 mV | offset_gain_step, extracted core |
+| Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 29 of 30 | | 29 of 30 | offset, extracted core |
+| Output offset sigma | 30 samples at tt and 1.62 V | | 6.5 mV | | reported | offset, extracted core |
+| Output offset after preamble | 10 mV at the input, sequencer RTL | -1.81 mV | -0.48 mV | 0.42 mV | 15 mV | offset_sequencer, extracted core |
+| Offset at the Tow-Thomas output after power-up | 1 us supply ramp, power-on reset, first 96-cycle preamble, 10 mV at the input, sequencer RTL | -1.51 mV | -1.51 mV | -0.03 mV | 15 mV | offset_powerup, schematic |
+| Output offset after a gain step | 0 to 12 dB, 10 mV at the input, training lines, sequencer RTL | 10.48 mV | 11.91 mV | 11.91 mV | 15 mV | offset_gain_step, extracted core |
 | DOC corner, normal mode | | 10.99 kHz | 11.48 kHz | 11.91 kHz | 20 kHz or less | doc, schematic |
-| DOC corner, preamble mode | | 0.593 MHz | 0.614 MHz | 0.617 MHz | 0.5 MHz or more | doc, schematic |
+| DOC corner, preamble mode | | 0.591 MHz | 0.612 MHz | 0.616 MHz | 0.5 MHz or more | doc, schematic |
 | DOC peaking | either mode | 0.71 dB | 0.75 dB | 0.79 dB | 1 dB or less | doc, schematic |
 | Input-referred noise at 1 MHz | .noise estimate of the continuous-time part | 23.7 nV/rtHz | 23.7 nV/rtHz | 24.0 nV/rtHz | 20 nV/rtHz (stretch) | noise, schematic |
-| Start-up | supply at 90% to every common mode within 50 mV | 0.20 us | 0.56 us | 0.56 us | 2 us | startup, extracted core |
+| Start-up | supply at 90% to every amplifier common mode and the DOC integrator's within 50 mV | 0.57 us | 0.61 us | 1.74 us | 2 us | startup, extracted core |
 | Op-amp differential margin | in place, every gain code | 57.6 deg | 63.0 deg | 63.0 deg | 55 deg | opamp_loop, schematic |
 | Op-amp CMFB margin | in place | 57.9 deg | 65.3 deg | 73.8 deg | 45 deg | opamp_loop, schematic |
 | Input segment switch on-resistance | virtual ground 70 mV either side of mid-supply | 20.4 ohm | 30.8 ohm | 89.9 ohm | 120 ohm | segment_ron, schematic |
@@ -184,11 +189,11 @@ because ngspice has no periodic noise analysis and its devices are silent in
 transient. The sequencer with its gain ports passes its testbench (1,074
 checks in Icarus and in Verilator) and its reset test with no failure and no
 unknown output bit, and routes with no violation (benches sequencer and
-sequencer_flow, CI run of ea260b5).
+sequencer_flow, CI run of a95f026).
 
-The model runs about 2,000 to 3,000 times faster than the transistors per
+The model runs about 1,900 to 3,400 times faster than the transistors per
 simulated microsecond (model_speed_ratio of the model bench in the same CI
-run, 2,081 to 2,992, eight simulations at once).
+run, 1,860 to 3,378, eight simulations at once).
 
 ### Linearity
 
