@@ -67,7 +67,7 @@ XMRP2 prep_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 
 XMRP3 prep_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sink unit
 XMRP4 prep_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sink unit
 XMRP0 prep rst prep_s vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ no current with rst low
-XRP1 prep prep prep_1 vdd sky130_fd_pr__pfet_01v8 W=32 L=1.6 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ current per square of XMPB2 to XMPB4, within 15 mV of pref over the corners
+XRP1 prep prep prep_1 vdd sky130_fd_pr__pfet_01v8 W=32 L=1.6 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ current per square of XMPB2 to XMPB4, presets pref within 6 mV over the corners
 XRP2 prep_1 prep prep_2 vdd sky130_fd_pr__pfet_01v8 W=32 L=1.6 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRP3 prep_2 prep vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1.6 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSRP prep rst pref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pref sits below 0.72 V
@@ -78,7 +78,7 @@ XMRN2 nrep_s sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2
 XMRN3 nrep_s sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ source unit
 XMRN4 nrep_s sbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ source unit
 XMRN0 nrep rst_b nrep_s vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ no current with rst low
-XRN1 nrep nrep nrep_1 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ current per square of XMNB1 to XMNB5, within 30 mV of nref over the corners
+XRN1 nrep nrep nrep_1 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ current per square of XMNB1 to XMNB5; with XMWN2 pulling up, nref is preset 3 to 78 mV high
 XRN2 nrep_1 nrep nrep_2 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRN3 nrep_2 nrep nrep_3 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRN4 nrep_3 nrep nrep_4 vss sky130_fd_pr__nfet_01v8 W=8 L=2.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
