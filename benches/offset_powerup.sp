@@ -26,9 +26,9 @@ xclock clock_ideal 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
 vhigh high 0 {vdd}
 vlow low 0 0
 abridge [clk rst low low low low low low low low high high low low low low low] [dclk drst dstrobe g1 g0 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0] to_digital
-.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=1n
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 ainvert drst drst_n invert
-.model invert d_inverter rise_delay=10p fall_delay=1n
+.model invert d_inverter rise_delay=10p fall_delay=10p
 asequencer [dclk drst_n dstrobe g1 g0 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0] [dpreamble dgain1 dgain0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_sequencer.vvp"] delay=1n
 adriver [dpreamble dgain1 dgain0] [preamble_logic gain1_logic gain0_logic] to_analog
