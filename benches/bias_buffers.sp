@@ -8,21 +8,9 @@ vhigh high 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * One front end for each buffer, in normal mode with the canceller on
-.subckt buffer_case vdd vdd_bench vss mid low high
-iref vdd_bench iref 10u
-rsourcep mid inp 100
-rsourcen mid inn 100
-xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd vss bias
-xfront inp inn ttp ttn vcm ibias_opa ibias_opb ibias_doc low low high low low vdd vss front_end
-* Stand in for the SC biquad's input capacitors and the unused bias outputs
-cloadp ttp vss 0.6p
-cloadn ttn vss 0.6p
-rota1 ibias_ota1 vss 60k
-rota2 ibias_ota2 vss 60k
-.ends buffer_case
-
-xsource vdd vdd_bench 0 mid low high buffer_case
-xsink vdd vdd_bench 0 mid low high buffer_case
+.include front_end_case.inc
+xsource mid mid source_p source_n low high vdd vdd_bench 0 front_end_case
+xsink mid mid sink_p sink_n low high vdd vdd_bench 0 front_end_case
 
 * Drive each reference diode with a small current; each buffer follows its reference
 iprobe_source 0 xsource.xfront.xdoc.pref dc 0 ac 1n

@@ -13,23 +13,12 @@ Esourcep sourcep mid signal 0 0.5
 Esourcen sourcen mid signal 0 -0.5
 
 * One front end a mode: normal and preamble, canceller on and off
-.subckt doc_case sourcep sourcen outp outn preamble doc_en vdd vdd_bench vss
-iref vdd_bench iref 10u
-Rsourcep sourcep inp 100
-Rsourcen sourcen inn 100
-Xbias iref vcm vcmi ibias_opa ibias_opb ibias_ota1 ibias_ota2 ibias_doc vdd vss bias
-Xfront inp inn outp outn vcm ibias_opa ibias_opb ibias_doc vss preamble doc_en vss vss vdd vss front_end
-* Stand in for the SC biquad's input capacitors and the unused bias outputs
-Cloadp outp vss 0.6p
-Cloadn outn vss 0.6p
-Rota1 ibias_ota1 vss 60k
-Rota2 ibias_ota2 vss 60k
-.ends doc_case
+.include front_end_case.inc
 
-xnormal_on sourcep sourcen non_p non_n low high vdd vdd_bench 0 doc_case
-xnormal_off sourcep sourcen noff_p noff_n low low vdd vdd_bench 0 doc_case
-xpreamble_on sourcep sourcen pon_p pon_n high high vdd vdd_bench 0 doc_case
-xpreamble_off sourcep sourcen poff_p poff_n high low vdd vdd_bench 0 doc_case
+xnormal_on sourcep sourcen non_p non_n low high vdd vdd_bench 0 front_end_case
+xnormal_off sourcep sourcen noff_p noff_n low low vdd vdd_bench 0 front_end_case
+xpreamble_on sourcep sourcen pon_p pon_n high high vdd vdd_bench 0 front_end_case
+xpreamble_off sourcep sourcen poff_p poff_n high low vdd vdd_bench 0 front_end_case
 
 .control
 set num_threads=1
