@@ -11,7 +11,6 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "linearity_measure.py")
-CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
 import linearity_measure  # noqa: E402
@@ -163,7 +162,15 @@ class Records(unittest.TestCase):
 
     def test_garbled_record_fails(self):
         print("test: a garbled record", file=sys.stderr)
-        done = self.run_script(os.path.join(CASES, "linearity_garbled.dat"), "--tones", "1.5e6", "2e6")
+        garbled = ("0 0 0 0.03 0 0\n"
+                   "1.25e-9 1.8 1.25e-9 0.031 1.25e-9 0.1\n"
+                   "2.5e-9 1.8 2.5e-9 0.02x 2.5e-9 0.11\n"
+                   "3.75e-9 0 3.75e-9 0.01 3.75e-9 0.12\n")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "linearity.dat")
+            with open(path, "w") as handle:
+                handle.write(garbled)
+            done = self.run_script(path, "--tones", "1.5e6", "2e6")
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("not numbers", done.stderr)
         self.assertEqual(done.stdout, "")
