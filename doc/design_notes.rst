@@ -538,10 +538,11 @@ Canceller not ready after a power-on reset
    1 to 3% of the 0.6 uA and common to both sides, and they add about
    0.08 mW (12.80 mW at tt). Bench startup settles in 0.61, 1.74 and
    0.57 us at tt, ss_cold and ff_hot, now waiting for the integrator, and
-   the offset after the first preamble is -1.51, -0.03 and -0.84 mV (CI run
-   of a95f026, SC core extracted in startup). At the crossings the offset
-   is -1.90 to -0.66 mV (recorded run crossings), and startup gives 0.59 us
-   at ss_cold_hv and 1.51 us at ss_lowrc_lv (scratch runs). ss_cold is the tight
+   the offset after the first preamble is -1.59, 0.31 and -0.95 mV (CI run
+   of d051069, SC core extracted in startup). At the crossings the offset
+   is -1.96 to -0.43 mV (recorded run crossings), and startup gives 0.59 us
+   at ss_cold_hv and 1.51 us at ss_lowrc_lv (scratch runs of e77c066, whose
+   canceller differs only in the gating of the lift). ss_cold is the tight
    corner, because ibias_doc arrives only at about 0.9 us there and the
    sink stacks then need about a microsecond to settle.
 
@@ -551,7 +552,7 @@ Offset yield
 The yield samples moved with the canceller's new devices
    Every device draws its mismatch from one sequence in netlist order, so
    the devices added to the canceller change every later draw and give new
-   samples. In the CI run of a95f026 the yield is 29 of 30 with a sigma of
+   samples. In the CI runs of a95f026 and d051069 the yield is 29 of 30 with a sigma of
    6.5 mV, against 30 of 30 and 4.7 mV before; sample 5 gives -16.1 mV.
    The canceller before its start-up fix, with 60 unconnected dummies at
    its top, gave 30 of 30 and 5.1 mV on its own new draws. To compare on
@@ -1224,7 +1225,10 @@ The power-up offset run turned time back under d_cosim
    the step that held both the edge and the first switch-over of the front
    end and went back in time, which the Icarus shim refuses. In bench
    offset_powerup the outputs move 1 ns after the edge, a plausible
-   clock-to-output delay of the flops.
+   clock-to-output delay of the flops. Up to 3be9f41 the input bridge and
+   the reset inverter also fell 1 ns late, by a global replace, which moved
+   the switch-over a clock period later; the offset after it changed by
+   0.08 to 0.34 mV.
 
 ngspice control language
    In .control, ``>`` redirects output to a file, so a comparison wrote a
@@ -1490,7 +1494,9 @@ f804bd7, with the same benches on a machine that ran about 10% slower.
 
 The canceller's start-up fix took ``.ci/run`` to 56 minutes 4 seconds on
 e77c066 (spec 2,188 s, faults 1,016 s) and 50 minutes 57 seconds and 277
-CPU-minutes on a95f026 (spec 2,031 s, faults 870 s). Two yield samples of
+CPU-minutes on a95f026 (spec 2,031 s, faults 870 s), and to 53 minutes
+32 seconds and 296 CPU-minutes on d051069 in a fresh clone beside the
+project (spec 2,164 s, faults 899 s). Two yield samples of
 the canceller before the fix, run beside the same two of a95f026 on that
 machine, took 204 and 216 s against 234 and 250 s, while the CI run of
 15302a2 took 134 s a sample on average. So the machine ran about 1.8 times

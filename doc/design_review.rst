@@ -170,8 +170,8 @@ Cases from the second review
        Its reference diodes are preset from replicas while rst is high and
        buffered onto the current sources, so the integrator common mode
        settles within 0.57 to 1.74 us of vdd reaching 90%, and the first
-       preamble after a power-on reset leaves -1.51 to -0.03 mV (CI run of
-       a95f026).
+       preamble after a power-on reset leaves -1.59 to 0.31 mV (CI run of
+       d051069, schematic).
      - Rows startup (which waits for ibias_doc and the integrator common
        mode), offset_powerup, bias_buffer_pm
    * - Acquisition and switch-over never run at the slow and fast corners.

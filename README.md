@@ -25,7 +25,7 @@ and a narrow one in normal mode.
 ## Results
 
 Every figure below comes from the CI run of 24 December 2026 on commit
-a95f026 (`signoff run signoff/hybrid_filter.toml` and `signoff run
+d051069 (`signoff run signoff/hybrid_filter.toml` and `signoff run
 signoff/sc_biquad.toml`, as `make test` makes them). The view is transistors
 throughout, but for the group delay and the model's cutoff figures, which come
 from the model. The SC biquad core is simulated from its extracted layout
@@ -52,7 +52,7 @@ names another code.
 | In-band IM3 at 1 V peak-to-peak differential out | -50 dBc at tt | -63.9 dBc | | | linearity | extracted |
 | Output offset within 15 mV, 30 samples at 1.62 V | 29 of 30 | 29 of 30 (sigma 6.5 mV) | | | offset | extracted |
 | Output offset with 10 mV at the input, after preamble and switch-over | 15 mV | -0.48 mV | 0.42 mV | -1.81 mV | offset_sequencer | extracted |
-| Offset at the Tow-Thomas output after a power-on reset and the first preamble, 10 mV at the input | 15 mV | -1.51 mV | -0.03 mV | -0.84 mV | offset_powerup | none |
+| Offset at the Tow-Thomas output after a power-on reset and the first preamble, 10 mV at the input | 15 mV | -1.59 mV | 0.31 mV | -0.95 mV | offset_powerup | none |
 | DOC corner, normal mode | 20 kHz or less | 11.5 kHz | 11.0 kHz | 11.9 kHz | doc | none |
 | DOC corner, preamble mode | 0.5 MHz or more | 0.612 MHz | 0.591 MHz | 0.616 MHz | doc | none |
 | DOC peaking | 1 dB or less | 0.75 dB | 0.79 dB | 0.71 dB | doc | none |
@@ -95,37 +95,38 @@ cases at three corners in `doc/runs/linearity.txt`.
 
 ### CPU time
 
-CPU time of each long bench in the CI run of a95f026, which ran eight
+CPU time of each long bench in the CI run of d051069, which ran eight
 simulations at once on the 8 cores of the machine of 24 December 2026
 (ngspice's total analysis time, one thread a run, over the corners or
 samples), unless the row names another run. That machine ran about 1.8
 times slower than the one of the CI run of 15302a2 (the canceller before
-its start-up fix took 204 to 216 s for a yield sample there, against 134 s
+its start-up fix took 204 to 216 s for a yield sample on it, against 134 s
 on average in that run), and the canceller's start-up circuits add about
 15% to every whole-channel run (3,316 against 3,005 circuit equations;
-234 and 250 s against 204 and 216 s for the same two yield samples,
-scratch runs side by side).
+234 and 250 s against 204 and 216 s for the same two yield samples, scratch
+runs side by side of a95f026, whose circuit is that of d051069).
 
 | Bench | Runs in `signoff run` | CPU time | Time points |
 |---|---|---|---|
 | channel (3.2 us transient, core extracted and merged) | 3 | 233 s (recorded run `channel_cpu`, commit 054dfc6) | |
 | channel with Magic's netlist as written | none | 1,094 s (recorded run `channel_flat`, commit 054dfc6) | |
-| linearity (3.2 us, two in-band tones) | 1 (tt) | 401 s | |
-| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 6,273 s in all | |
-| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 1,408 s in all | |
-| offset_gain_step (2.26 us, the sequencer's RTL in d_cosim) | 3 | 1,828 s in all | |
-| offset_powerup (3.3 us, front end and bias with the sequencer's RTL in d_cosim) | 3 | 118 s in all | |
-| model (block runs, model, 2.45 us transistor channel beside them, and at tt a second one at code 3) | 3, and 3 more one after another under the fault doc_select | 284 s for the channel at code 3 at tt; 172 to 193 s a transistor channel and 202 s of wall time at tt with both side by side in a scratch run of 31729bc | |
-| startup (4.5 us) | 3 | 1,318 s in all | |
-| ota_settle (two 0.55 us transients) | 3 | 314 s in all | |
+| linearity (3.2 us, two in-band tones) | 1 (tt) | 397 s | |
+| offset, yield sample (1.85 us, PWL preamble, no XSPICE device) | 30 samples at 1.62 V | 6,685 s in all | |
+| offset_sequencer (1.85 us, the sequencer's RTL in d_cosim) | 3 | 1,424 s in all | |
+| offset_gain_step (2.26 us, the sequencer's RTL in d_cosim) | 3 | 1,852 s in all | |
+| offset_powerup (3.3 us, front end and bias with the sequencer's RTL in d_cosim) | 3 | 123 s in all | |
+| model (block runs, model, 2.45 us transistor channel beside them, and at tt a second one at code 3) | 3, and 3 more one after another under the fault doc_select | 334 s for the channel at code 3 at tt; 172 to 193 s a transistor channel and 202 s of wall time at tt with both side by side in a scratch run of 31729bc | |
+| startup (4.5 us) | 3 | 1,554 s in all | |
+| ota_settle (two 0.55 us transients) | 3 | 327 s in all | |
 | sc_tones (1.5 us, signoff/sc_biquad.toml) | 3 | 63 to 75 s (CI run of d266136) | 11,759 to 12,867 |
 | sequencer_flow (stock OpenROAD flow on two threads) | 1 | 79 s, 68 s of wall time (CI run of d266136) | |
 | sequencer (Icarus and Verilator) | 1, and 2 more under the faults count_short and gain_on_preamble | under 20 s, most of it Verilator's build | |
 | doc, bias_buffers, ota_loop, opamp_loop, noise, gain_ac, segment_ron | 3 each | under 20 s each | |
 
-`.ci/run` took 50 minutes 57 seconds of wall time and 277 CPU-minutes on
-8 cores on a95f026 (the signoff spec check of hybrid_filter 2,031 s, its
-faults 870 s), against 35 minutes 9 seconds and 189 CPU-minutes on f804bd7
+`.ci/run` took 53 minutes 32 seconds of wall time and 296 CPU-minutes on
+8 cores on d051069, in a fresh clone beside the project (the signoff spec
+check of hybrid_filter 2,164 s, its faults 899 s), and 50 minutes 57 seconds
+on a95f026, against 35 minutes 9 seconds and 189 CPU-minutes on f804bd7
 (spec 1,380 s, faults 608 s). Most of the rise is the slower machine; the
 rest is the canceller's start-up circuits, the startup bench's longer
 record and bench offset_powerup. Every one of these is over the plan's

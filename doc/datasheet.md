@@ -59,9 +59,10 @@ its normal-mode capacitors, so the first preamble after a power-on reset
 acquires the offset as any later one does. Every amplifier's output common mode, and the DOC
 integrator's, is within 50 mV of its target within 2 us of the supply
 reaching 90% (0.61, 1.74 and 0.57 us at tt, ss_cold and ff_hot). With
-10 mV at the input, the first preamble after a power-on reset leaves -1.51,
--0.03 and -0.84 mV at the Tow-Thomas output (benches startup and
-offset_powerup, CI run of a95f026).
+10 mV at the input, the first preamble after a power-on reset leaves -1.59,
+0.31 and -0.95 mV at the Tow-Thomas output (benches startup and
+offset_powerup, CI run of d051069, schematic front end and extracted SC
+core in startup).
 
 Keep doc_en high in operation. The DOC removes the offset of the front end
 at the Tow-Thomas output. In normal mode its corner is about 11 kHz. After
@@ -78,7 +79,7 @@ codes 1 to 3. The others go to a differential short, and as many dummy
 segments join the virtual ground, so the passive pole and op-amp A see the
 same resistance at every code. The canceller's loop does not depend on the
 code. The table gives the front end's gain at 1 MHz (the Tow-Thomas output,
-canceller off) from bench gain_ac of the CI run of commit a95f026, on the
+canceller off) from bench gain_ac of the CI run of commit d051069, on the
 schematic.
 
 | Code | Nominal | tt | ss_cold | ff_hot | Input-referred noise at 1 MHz, tt |
@@ -140,7 +141,7 @@ a 5% derate).
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit a95f026 (`signoff run
+Every figure comes from the CI run of commit d051069 (`signoff run
 signoff/hybrid_filter.toml` and `signoff run signoff/sc_biquad.toml`, made by
 `make test` in `.ci/run`) at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low
@@ -169,7 +170,7 @@ the condition names another code.
 | Output offset within 15 mV | 30 mismatch samples at tt and 1.62 V | | 29 of 30 | | 29 of 30 | offset, extracted core |
 | Output offset sigma | 30 samples at tt and 1.62 V | | 6.5 mV | | reported | offset, extracted core |
 | Output offset after preamble | 10 mV at the input, sequencer RTL | -1.81 mV | -0.48 mV | 0.42 mV | 15 mV | offset_sequencer, extracted core |
-| Offset at the Tow-Thomas output after power-up | 1 us supply ramp, power-on reset, first 96-cycle preamble, 10 mV at the input, sequencer RTL | -1.51 mV | -1.51 mV | -0.03 mV | 15 mV | offset_powerup, schematic |
+| Offset at the Tow-Thomas output after power-up | 1 us supply ramp, power-on reset, first 96-cycle preamble, 10 mV at the input, sequencer RTL | -1.59 mV | -1.59 mV | 0.31 mV | 15 mV | offset_powerup, schematic |
 | Output offset after a gain step | 0 to 12 dB, 10 mV at the input, training lines, sequencer RTL | 10.48 mV | 11.91 mV | 11.91 mV | 15 mV | offset_gain_step, extracted core |
 | DOC corner, normal mode | | 10.99 kHz | 11.48 kHz | 11.91 kHz | 20 kHz or less | doc, schematic |
 | DOC corner, preamble mode | | 0.591 MHz | 0.612 MHz | 0.616 MHz | 0.5 MHz or more | doc, schematic |
@@ -189,11 +190,11 @@ because ngspice has no periodic noise analysis and its devices are silent in
 transient. The sequencer with its gain ports passes its testbench (1,074
 checks in Icarus and in Verilator) and its reset test with no failure and no
 unknown output bit, and routes with no violation (benches sequencer and
-sequencer_flow, CI run of a95f026).
+sequencer_flow, CI run of d051069).
 
-The model runs about 1,900 to 3,400 times faster than the transistors per
+The model runs about 2,600 to 3,700 times faster than the transistors per
 simulated microsecond (model_speed_ratio of the model bench in the same CI
-run, 1,860 to 3,378, eight simulations at once).
+run, 2,582 to 3,730, eight simulations at once).
 
 ### Linearity
 
